@@ -1,0 +1,37 @@
+PYTHON ?= python3
+BUILD  := build
+LOGIC  := $(BUILD)/logic
+CONFIG := signoff/rebquad.toml
+
+.PHONY: all logic test whole off signoff clean
+
+all: logic
+
+# CO-SIMULATION LIBRARY
+# vlnggen names the library after the first .v source and must run in its output folder.
+logic: $(LOGIC)/rebquad_cosim.so
+
+$(LOGIC)/rebquad_cosim.so: rtl/rebquad_cosim.v rtl/rebquad_logic.sv
+	rm -rf $(LOGIC) && mkdir -p $(LOGIC)
+	cd $(LOGIC) && ngspice vlnggen -- --top-module rebquad_cosim -Wall \
+	    $(CURDIR)/rtl/rebquad_cosim.v $(CURDIR)/rtl/rebquad_logic.sv > vlnggen.log 2>&1 \
+	    || (cat vlnggen.log; exit 1)
+	test -f $@ || (cat $(LOGIC)/vlnggen.log; exit 1)
+
+# TESTS
+test:
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB
+whole: logic
+	signoff sim $(CONFIG) whole --corner tt
+	$(PYTHON) benches/plot_spectrum.py build/signoff/rebquad.sim.whole/spec/whole/tt $(BUILD)/whole_spectrum.png
+
+off:
+	signoff sim $(CONFIG) off --corner fast_hot
+
+signoff: logic
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

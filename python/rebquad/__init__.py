@@ -1,0 +1,1 @@
+"""Measurements and design equations of the rebquad quadrature DDS."""

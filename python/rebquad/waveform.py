@@ -1,0 +1,123 @@
+"""Time-domain figures of the whole-circuit run: clipping, settling, start-up."""
+
+import numpy as np
+
+from rebquad.spectrum import MeasurementError, checked_record
+
+
+def _checked_trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasurementError("trace needs matching time and value vectors of 3 points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("trace holds a non-finite point")
+    if np.any(np.diff(time) <= 0.0):
+        raise MeasurementError("trace time must rise strictly")
+    return time, value
+
+
+def fitted_sine(samples, cycles, below=0.5):
+    """Least-squares sine (offset, amplitude) fitted to the samples below a share of full scale."""
+    record = checked_record(samples, cycles)
+    angle = 2.0 * np.pi * cycles * np.arange(record.size) / record.size
+    full_scale = 0.5 * (np.max(record) - np.min(record))
+    if full_scale <= 0.0:
+        raise MeasurementError("record is flat")
+    centre = 0.5 * (np.max(record) + np.min(record))
+    keep = np.abs(record - centre) < below * full_scale
+    if np.count_nonzero(keep) < 6:
+        raise MeasurementError("too few samples below half of full scale to fit a sine")
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])[keep]
+    (a, b, offset), *_ = np.linalg.lstsq(basis, record[keep], rcond=None)
+    return float(offset), float(np.hypot(a, b))
+
+
+def clip_pct(samples, cycles):
+    """Compression of the peaks against a sine fitted away from them, worse polarity, percent."""
+    record = checked_record(samples, cycles)
+    offset, amplitude = fitted_sine(record, cycles)
+    top = (np.max(record) - offset) / amplitude
+    bottom = (offset - np.min(record)) / amplitude
+    return float(100.0 * (1.0 - min(top, bottom)))
+
+
+def crest_peaks(samples, per_period, first_crest, centre=0.0, window=2):
+    """Largest |sample - centre| within `window` samples of each crest.
+
+    Crests lie at first_crest + k * per_period / 2; one that falls within half
+    a sample before the record's start counts as its first.
+    """
+    record = np.asarray(samples, dtype=float)
+    half = per_period / 2.0
+    if per_period < 4:
+        raise MeasurementError("period must be 4 samples or more")
+    start = first_crest % half
+    if start > half - 0.5:
+        start -= half
+    crests = np.arange(start, record.size, half)
+    peaks = []
+    for crest in crests:
+        low = max(int(np.round(crest)) - window, 0)
+        high = min(int(np.round(crest)) + window + 1, record.size)
+        if low < high:
+            peaks.append(np.max(np.abs(record[low:high] - centre)))
+    if len(peaks) < 2:
+        raise MeasurementError("record holds less than one period")
+    return np.array(peaks)
+
+
+def settle_error_pct(samples, per_period, first_crest, final_periods=4):
+    """Largest deviation of any crest from the final amplitude, in percent.
+
+    The record starts at the first sample counted (3 us after enable) and its
+    last final_periods periods set the final amplitude.
+    """
+    record = np.asarray(samples, dtype=float)
+    if not np.all(np.isfinite(record)):
+        raise MeasurementError("record holds a non-finite sample")
+    if record.size < per_period * (final_periods + 1):
+        raise MeasurementError("record is shorter than the final window plus one period")
+    centre = np.mean(record[-per_period * final_periods:])
+    peaks = crest_peaks(record, per_period, first_crest, centre)
+    final = np.mean(peaks[-2 * final_periods:])
+    if final <= 0.0:
+        raise MeasurementError("final amplitude is zero")
+    return float(100.0 * np.max(np.abs(peaks - final)) / final)
+
+
+def start_time(time, value, start, tolerance=0.01):
+    """Time from `start` until the trace last enters the band final*(1 +/- tolerance)."""
+    time, value = _checked_trace(time, value)
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError("start lies outside the trace")
+    final = value[-1]
+    if final == 0.0:
+        raise MeasurementError("final value is zero")
+    outside = np.abs(value - final) > tolerance * abs(final)
+    outside &= time >= start
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    if last + 1 >= time.size:
+        raise MeasurementError("trace never settles inside the band")
+    return float(time[last + 1] - start)
+
+
+def step_time_constant(time, value, edge, early, late, settled):
+    """Time constant of an exponential step, from its residue at two instants after an edge.
+
+    The residue against the value at edge + settled is read at edge + early and
+    edge + late; tau = (late - early) / ln(r_early / r_late).
+    """
+    time, value = _checked_trace(time, value)
+    if not 0.0 < early < late < settled:
+        raise MeasurementError("need 0 < early < late < settled")
+    if edge + settled > time[-1] or edge < time[0]:
+        raise MeasurementError("step window lies outside the trace")
+    final = np.interp(edge + settled, time, value)
+    first = np.interp(edge + early, time, value) - final
+    second = np.interp(edge + late, time, value) - final
+    if first == 0.0 or second == 0.0 or np.sign(first) != np.sign(second) or abs(second) >= abs(first):
+        raise MeasurementError("residue does not decay like one exponential")
+    return float((late - early) / np.log(first / second))

@@ -1,0 +1,85 @@
+"""Figures of the whole-circuit bench from its transient record."""
+
+import numpy as np
+
+from rebquad.datasheet import TYPICAL_PEAK_V
+from rebquad.spectrum import MeasurementError, amplitude_mismatch_pct, analyse, phase_error_deg
+from rebquad.waveform import clip_pct, settle_error_pct, start_time, step_time_constant
+
+PERIODS = 4
+STEPS = 64
+SETTLE_AFTER = 3e-6
+
+
+def mid_interval_samples(time, value, first, count, period):
+    """Samples at first + k * period, k = 0..count-1, by linear interpolation."""
+    instants = first + period * np.arange(count)
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasurementError("sampling instants fall outside the record")
+    return np.interp(instants, time, value)
+
+
+def crest_offset(samples, steps):
+    """Sample position, within a half period, of a crest of the record's fundamental."""
+    cycles = samples.size // steps
+    phase = np.radians(analyse(samples, cycles).phase_deg)
+    # x[n] = A cos(2 pi n / steps + phase) has its crests where the angle is a multiple of pi.
+    return float((-phase / (2 * np.pi) * steps) % (steps / 2))
+
+
+def triangle_tau(time, tri, ref_s, clock_edges, period):
+    """Time constant of tri against ref_s after the largest mid-scale upward step."""
+    difference = tri - ref_s
+    best = None
+    for edge in clock_edges:
+        if edge + period > time[-1]:
+            break
+        before = np.interp(edge - 1e-9, time, difference)
+        after = np.interp(edge + 0.9 * period, time, difference)
+        step = after - before
+        if step > 0 and (best is None or step > best[1]):
+            best = (edge, step)
+    if best is None:
+        raise MeasurementError("no upward triangle step in the record")
+    return step_time_constant(time, difference, best[0], 4e-9, 10e-9, 0.9 * period)
+
+
+def figures(table, parameters):
+    time = table["time"]
+    period = parameters["tclk"]
+    enable = parameters["tenable"]
+    stop = parameters["tstop"]
+    count = PERIODS * STEPS
+
+    # Clock edges at the logic are tclk/2 + k tclk; mid-interval lies tclk/2 later.
+    last = np.floor(stop / period + 1e-9) * period
+    first = last - (count - 1) * period
+    sine = mid_interval_samples(time, table["v(sin_p)"] - table["v(sin_n)"], first, count, period)
+    cosine = mid_interval_samples(time, table["v(cos_p)"] - table["v(cos_n)"], first, count, period)
+
+    spectrum = analyse(sine, PERIODS)
+    result = {
+        "sine_sfdr_dbc": spectrum.sfdr_dbc,
+        "peak_ratio": spectrum.amplitude / TYPICAL_PEAK_V,
+        "phase_error_deg": phase_error_deg(sine, cosine, PERIODS),
+        "amplitude_mismatch_pct": amplitude_mismatch_pct(sine, cosine, PERIODS),
+        "clip_pct": clip_pct(sine, PERIODS),
+        "sine_thd_pct": spectrum.thd_pct,
+        "sine_peak_mv": 1e3 * spectrum.amplitude,
+    }
+
+    # Settling from 3 us after enable, blocks aligned to the final zero crossings.
+    start_index = int(np.ceil((enable + SETTLE_AFTER) / period - 1e-9))
+    total = int(round(last / period)) - start_index + 1
+    worst = 0.0
+    for name in ("sin", "cos"):
+        trace = table[f"v({name}_p)"] - table[f"v({name}_n)"]
+        record = mid_interval_samples(time, trace, period * start_index, total, period)
+        crest = (crest_offset(record[-count:], STEPS) + (total - count)) % (STEPS / 2)
+        worst = max(worst, settle_error_pct(record, STEPS, crest, PERIODS))
+    result["settle_error_pct"] = worst
+
+    result["ref_start_us"] = 1e6 * start_time(time, table["v(xdut.ref_c)"], enable)
+    edges = period / 2 + period * np.arange(int(first / period), int(last / period))
+    result["tri_tau_ns"] = 1e9 * triangle_tau(time, table["v(xdut.tri)"], table["v(xdut.ref_s)"], edges, period)
+    return result

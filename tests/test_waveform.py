@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from rebquad.spectrum import MeasurementError
+from rebquad.waveform import clip_pct, settle_error_pct, start_time, step_time_constant
+
+N = 256
+CYCLES = 4
+ANGLE = 2 * np.pi * CYCLES * (np.arange(N) + 0.25) / N
+
+
+def test_clean_sine_has_no_clipping():
+    # a quarter-sample phase offset leaves the top sample 0.03 % below the crest
+    assert abs(clip_pct(0.25 * np.sin(ANGLE) + 0.6, CYCLES)) < 0.05
+
+
+@pytest.mark.parametrize("top, bottom, expected", [(0.9, 1.0, 10.0), (1.0, 0.8, 20.0)])
+def test_clipping_takes_the_worse_polarity(top, bottom, expected):
+    record = np.clip(np.sin(ANGLE), -bottom, top)
+    assert clip_pct(record, CYCLES) == pytest.approx(expected, abs=0.05)
+
+
+def test_clipping_fails_on_flat_record():
+    with pytest.raises(MeasurementError):
+        clip_pct(np.zeros(N), CYCLES)
+
+
+def test_settling_of_exponential_envelope():
+    per_period = 64
+    n = np.arange(per_period * 12)
+    envelope = 1.0 - 0.05 * np.exp(-n / 64.0)
+    record = 0.25 * envelope * np.sin(2 * np.pi * (n + 0.5) / per_period)
+    error = settle_error_pct(record, per_period, first_crest=15.5)
+    # the first crest sits at n = 15.5, where the envelope is 1 - 0.05 * e^-0.24
+    assert error == pytest.approx(100 * 0.05 * np.exp(-15.5 / 64.0), rel=0.05)
+
+
+def test_settling_counts_a_crest_cut_by_the_record_start():
+    per_period = 64
+    n = np.arange(per_period * 10)
+    record = np.cos(2 * np.pi * n / per_period)
+    record[:2] *= 1.04
+    assert settle_error_pct(record, per_period, first_crest=0.0) == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1.03, 0.99), (0.99, 1.03)])
+def test_settling_takes_the_largest_deviation_in_both_orders(first, second):
+    per_period = 64
+    n = np.arange(per_period * 10)
+    gain = np.ones(n.size)
+    gain[:32] = first
+    gain[32:64] = second
+    record = gain * np.sin(2 * np.pi * (n + 0.5) / per_period)
+    assert settle_error_pct(record, per_period, first_crest=15.5) == pytest.approx(3.0, abs=0.01)
+
+
+def test_settling_fails_on_short_or_garbled_record():
+    with pytest.raises(MeasurementError):
+        settle_error_pct(np.sin(np.arange(100)), 64, 16)
+    record = np.sin(2 * np.pi * np.arange(640) / 64)
+    record[5] = np.nan
+    with pytest.raises(MeasurementError):
+        settle_error_pct(record, 64, 16)
+
+
+def test_start_time_of_a_first_order_rise():
+    time = np.linspace(0, 10e-6, 20001)
+    value = np.where(time < 1e-6, 0.0, 0.25 * (1 - np.exp(-(time - 1e-6) / 0.2e-6)))
+    assert start_time(time, value, 1e-6) == pytest.approx(0.2e-6 * np.log(100), rel=0.01)
+
+
+def test_start_time_sees_a_late_excursion():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.full(time.size, 0.25)
+    value[(time > 4e-6) & (time < 5e-6)] = 0.2
+    assert start_time(time, value, 1e-6) == pytest.approx(4e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0, 1e-6, 1e-6, 2e-6], [0, 1, 1, 1]),
+    ([0, 1e-6, 2e-6], [0, 1]),
+    ([0, 1e-6, 2e-6], [0, np.nan, 1]),
+])
+def test_start_time_fails_on_garbled_trace(time, value):
+    with pytest.raises(MeasurementError):
+        start_time(time, value, 0.5e-6)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_time_constant_of_rising_and_falling_steps(sign):
+    time = np.linspace(0, 200e-9, 4001)
+    edge = 50e-9
+    value = 0.3 + sign * 0.03 * np.where(time < edge, 0.0, 1 - np.exp(-(time - edge) / 5e-9))
+    tau = step_time_constant(time, value, edge, 3e-9, 12e-9, 100e-9)
+    assert tau == pytest.approx(5e-9, rel=0.01)
+
+
+def test_time_constant_fails_without_a_decay():
+    time = np.linspace(0, 200e-9, 401)
+    with pytest.raises(MeasurementError):
+        step_time_constant(time, np.ones(time.size), 50e-9, 3e-9, 12e-9, 100e-9)

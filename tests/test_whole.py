@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from rebquad import shaper
+from rebquad.datasheet import TYPICAL_PEAK_V
+from rebquad.records import read_parameters, read_table
+from rebquad.spectrum import MeasurementError
+from rebquad.whole import figures
+
+TCLK = 62.5e-9
+ENABLE = 1e-6
+STOP = 25.01e-6
+
+
+def synthetic_table(gain_cos=1.0, cos_sign=1.0, ref_tau=0.3e-6, tri_tau=3e-9, swap=False, wake_tau=0.2e-6):
+    """A record like the whole bench's: ideal dual shaper stepping each clock."""
+    time = np.arange(0.0, STOP, 0.25e-9)
+    edges = TCLK / 2 + TCLK * np.arange(int(STOP / TCLK) + 1)
+    step = np.searchsorted(edges, time, side="right") - 1
+    running = edges[np.clip(step, 0, None)] >= ENABLE
+    count = np.where(running & (step >= 0), step - int(np.ceil((ENABLE - TCLK / 2) / TCLK)) + 1, 0)
+    theta = 2 * np.pi * (count % 64) / 64 + np.pi / 1024
+    sin_out, cos_out = shaper.octant_outputs(theta)
+    if swap:
+        sin_out, cos_out = cos_out, sin_out
+    envelope = np.where(time > ENABLE, 1 - np.exp(-(time - ENABLE) / wake_tau), 0.0)
+    sine = TYPICAL_PEAK_V * envelope * sin_out
+    cosine = cos_sign * gain_cos * TYPICAL_PEAK_V * envelope * cos_out
+    ref_c = np.where(time > ENABLE, 0.25 * (1 - np.exp(-(time - ENABLE) / ref_tau)), 0.0)
+    ramp = 0.488 * ((np.where(running, count, 0) % 64) / 64.0)
+    since = time - edges[np.clip(step, 0, None)]
+    previous = 0.488 * ((np.where(running, count - 1, 0) % 64) / 64.0)
+    tri = 0.256 + ramp + (previous - ramp) * np.exp(-since / tri_tau)
+    return {
+        "time": time,
+        "v(sin_p)": 0.3 + sine / 2, "v(sin_n)": 0.3 - sine / 2,
+        "v(cos_p)": 0.3 + cosine / 2, "v(cos_n)": 0.3 - cosine / 2,
+        "v(xdut.ref_c)": ref_c, "v(xdut.tri)": tri, "v(xdut.ref_s)": np.full(time.size, 0.256),
+    }
+
+
+PARAMETERS = {"tclk": TCLK, "tenable": ENABLE, "tstop": STOP}
+
+
+def test_ideal_record_gives_the_fit_figures():
+    result = figures(synthetic_table(), PARAMETERS)
+    assert result["sine_sfdr_dbc"] == pytest.approx(67.9, abs=0.3)
+    assert result["peak_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert result["phase_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert result["amplitude_mismatch_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result["settle_error_pct"] < 0.1
+    assert result["ref_start_us"] == pytest.approx(0.3 * np.log(100), rel=0.02)
+    assert result["tri_tau_ns"] == pytest.approx(3.0, rel=0.05)
+    assert abs(result["clip_pct"]) < 0.5
+
+
+def test_cosine_sign_and_gain_show():
+    result = figures(synthetic_table(gain_cos=1.03, cos_sign=-1.0), PARAMETERS)
+    assert abs(result["phase_error_deg"]) == pytest.approx(180.0, abs=0.1)
+    assert result["amplitude_mismatch_pct"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_swapped_outputs_give_minus_180():
+    result = figures(synthetic_table(swap=True), PARAMETERS)
+    assert abs(result["phase_error_deg"]) == pytest.approx(180.0, abs=0.1)
+
+
+def test_slow_reference_shows_in_start():
+    result = figures(synthetic_table(ref_tau=1.0e-6), PARAMETERS)
+    assert result["ref_start_us"] == pytest.approx(np.log(100), rel=0.02)
+
+
+def test_slow_wake_shows_in_settling():
+    # The sine's first crest counted lies exactly 3 us after enable, where e^-3 = 5 %.
+    result = figures(synthetic_table(wake_tau=1.0e-6), PARAMETERS)
+    assert result["settle_error_pct"] == pytest.approx(100 * np.exp(-3.0), rel=0.2)
+    assert result["settle_error_pct"] > 3.5
+
+
+def test_short_record_fails():
+    table = synthetic_table()
+    short = {name: values[: values.size // 2] for name, values in table.items()}
+    with pytest.raises(MeasurementError):
+        figures(short, PARAMETERS)
+
+
+def test_data_file_reading(tmp_path):
+    path = tmp_path / "whole.dat"
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-9 1.5 2.5\n 2e-9 2 3\n")
+    table = read_table(path, ["time", "v(b)"])
+    assert table["v(b)"][1] == 2.5
+    with pytest.raises(MeasurementError):
+        read_table(path, ["time", "v(c)"])
+    path.write_text(" time v(a)\n 0 1\n 1e-9 garbage\n 2e-9 2\n")
+    with pytest.raises(MeasurementError):
+        read_table(path, ["time", "v(a)"])
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "absent.dat", ["time"])
+
+
+def test_deck_parameters(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n.param tclk=62.5n\n.param tenable=1u\n.param tstop=25.01u\n")
+    values = read_parameters(deck, ["tclk", "tenable", "tstop"])
+    assert values["tclk"] == pytest.approx(62.5e-9)
+    assert values["tstop"] == pytest.approx(25.01e-6)
+    deck.write_text("title\n.param tclk=62.5n\n")
+    with pytest.raises(MeasurementError):
+        read_parameters(deck, ["tclk", "tenable"])
