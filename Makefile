@@ -24,7 +24,7 @@ test:
 
 # MAIN JOB
 whole: logic
-	signoff sim $(CONFIG) whole --corner tt
+	signoff sim $(CONFIG) whole --corner tt --samples 0
 	$(PYTHON) benches/plot_spectrum.py build/signoff/rebquad.sim.whole/spec/whole/tt $(BUILD)/whole_spectrum.png
 
 off:

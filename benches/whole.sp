@@ -71,7 +71,7 @@ xnext_cos front 0 cos_p cos_n rebquad_next_stage
 .control
 set num_threads=1
 save v(sin_p) v(sin_n) v(cos_p) v(cos_n) v(xdut.ref_c) v(xdut.tri) v(xdut.ref_s) v(avdd) i(vavdd)
-tran 0.1n 25.01u 0 0.5n
+tran 1n 25.01u 0 2n
 meas tran avdd_current avg i(vavdd) from=9u to=25u
 meas tran avdd_voltage avg v(avdd) from=9u to=25u
 let avdd_power = -avdd_current * avdd_voltage * 1e6

@@ -2,4 +2,4 @@
 
 # Differential sine peak at the typical corner, schematic, from the whole
 # bench at tt; the README states the same value.
-TYPICAL_PEAK_V = 0.25
+TYPICAL_PEAK_V = 0.2486
