@@ -3,7 +3,7 @@ BUILD  := build
 LOGIC  := $(BUILD)/logic
 CONFIG := signoff/rebquad.toml
 
-.PHONY: all logic test whole off signoff clean
+.PHONY: all setup logic test budget whole off signoff clean
 
 all: logic
 
@@ -18,9 +18,17 @@ $(LOGIC)/rebquad_cosim.so: rtl/rebquad_cosim.v rtl/rebquad_logic.sv
 	    || (cat vlnggen.log; exit 1)
 	test -f $@ || (cat $(LOGIC)/vlnggen.log; exit 1)
 
+# SET-UP
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # TESTS
 test:
 	$(PYTHON) -m pytest -q tests
+
+# FIT AND MARGIN SPLIT
+budget:
+	PYTHONPATH=python $(PYTHON) -m rebquad.budget
 
 # MAIN JOB
 whole: logic

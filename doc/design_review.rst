@@ -108,3 +108,25 @@ Cases from the second reading
      - Severity
      - Fix
      - Covered by
+   * - A
+     - At fclk/64 the folded codes are 0, 16, ..., 112 and their complements,
+       so d[3:0] is always 0000 or 1111. Swapping d[0] and d[3] inside the DAC
+       leaves every whole-circuit figure unchanged, yet at tw = 2^14 it gives a
+       spur near -33 dBc.
+     - High
+     - A row of the project's own, dac_inl, holds the DAC's INL over all 128
+       codes (with the string and the shapers' gate load) to 0.25 LSB at tt.
+       The same bound and an SFDR of 40 dBc at tw = 2^14 belong to the model
+       bench, which is not built yet and stands in signoff/pending.
+     - dac_inl row (dac_step bench); model bench when built.
+   * - B
+     - The sine pair's common source settles with C_S / (gm1 + gm2). With
+       370 um^2 devices at 25 uA this is near 28 ns, and a 30 mV triangle step
+       near x = 0.5 leaves about 3 mV on the source 31 ns later, a fifth
+       harmonic near 2e-3.
+     - High
+     - The pair devices are 222 um^2 (0.73 mV offset sigma) on a 30.6 uA tail.
+       The step residue at 31 ns is 1.0e-3 of I0 for the sine and 1.6e-3 for
+       the cosine at tt (shaper_step). The source-node pole is part of the
+       settling budget.
+     - sine_sfdr_typical and sine_sfdr rows; shaper_step bench.

@@ -12,8 +12,9 @@ cw_vs vs avss 50f $ wire estimate
 * INPUT MIRROR
 * Every unit sits under the same lvt cascode biased from ib_dac, so the input units and the
 * array units see the same drain voltage and the 25:1 ratio holds at every corner.
-* 2/8 lvt unit, 16 um^2 for 2% current sigma per half-LSB at 0.27 V overdrive
-xmi xi pb vs vs sky130_fd_pr__pfet_01v8_lvt w=50 l=8 ad=14.50 as=14.50 pd=129.00 ps=129.00 nf=25
+* 2/4 lvt unit, 8 um^2 for about 2.8% current sigma per half-LSB. L = 4 rather than 8 halves
+* the gate on pb and raises the input diode's gm, which wakes the line about three times faster.
+xmi xi pb vs vs sky130_fd_pr__pfet_01v8_lvt w=50 l=4 ad=14.50 as=14.50 pd=129.00 ps=129.00 nf=25
 * 25 cascode units in one device, 2/2 each
 xci pb ib_dac xi vs sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=7.25 as=7.25 pd=54 ps=54 nf=25
 * nine string units, as in the reference's R, so the drop tracks the units' overdrive
@@ -39,8 +40,8 @@ xh1 vs pb ib_dac ref_s rebquad_dac_unit
 
 * BIT 6
 * 128 half-LSB units
-* 128 half-LSB units of 2/8 under 2/2 cascodes, drawn as fingers of one device pair
-xs6 s6 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=256 l=8 ad=74.24 as=74.24 pd=660.48 ps=660.48 nf=128
+* 128 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
+xs6 s6 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=256 l=4 ad=74.24 as=74.24 pd=660.48 ps=660.48 nf=128
 xc6 c6 ib_dac s6 vs sky130_fd_pr__pfet_01v8_lvt w=256 l=2 ad=74.24 as=74.24 pd=660.48 ps=660.48 nf=128
 * 0.21 um of switch per half-unit puts every common node at one level
 xst6 tri gp6 c6 avdd sky130_fd_pr__pfet_01v8_lvt w=26.88 l=0.35 ad=3.898 as=3.898 pd=39.4 ps=39.4 nf=8
@@ -60,8 +61,8 @@ xdn6n gn6 xb6 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=
 
 * BIT 5
 * 64 half-LSB units
-* 64 half-LSB units of 2/8 under 2/2 cascodes, drawn as fingers of one device pair
-xs5 s5 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=128 l=8 ad=37.12 as=37.12 pd=330.24 ps=330.24 nf=64
+* 64 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
+xs5 s5 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=330.24 ps=330.24 nf=64
 xc5 c5 ib_dac s5 vs sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=330.24 ps=330.24 nf=64
 * 0.21 um of switch per half-unit puts every common node at one level
 xst5 tri gp5 c5 avdd sky130_fd_pr__pfet_01v8_lvt w=13.44 l=0.35 ad=1.949 as=1.949 pd=23.64 ps=23.64 nf=4
@@ -81,8 +82,8 @@ xdn5n gn5 xb5 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=
 
 * BIT 4
 * 32 half-LSB units
-* 32 half-LSB units of 2/8 under 2/2 cascodes, drawn as fingers of one device pair
-xs4 s4 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=165.12 ps=165.12 nf=32
+* 32 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
+xs4 s4 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=165.12 ps=165.12 nf=32
 xc4 c4 ib_dac s4 vs sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=165.12 ps=165.12 nf=32
 * 0.21 um of switch per half-unit puts every common node at one level
 xst4 tri gp4 c4 avdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=0.974 as=0.974 pd=15.76 ps=15.76 nf=2
@@ -102,8 +103,8 @@ xdn4n gn4 xb4 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=
 
 * BIT 3
 * 16 half-LSB units
-* 16 half-LSB units of 2/8 under 2/2 cascodes, drawn as fingers of one device pair
-xs3 s3 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=82.56 ps=82.56 nf=16
+* 16 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
+xs3 s3 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=82.56 ps=82.56 nf=16
 xc3 c3 ib_dac s3 vs sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=82.56 ps=82.56 nf=16
 * 0.21 um of switch per half-unit puts every common node at one level
 xst3 tri gp3 c3 avdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.974 as=0.974 pd=7.88 ps=7.88 nf=1
@@ -123,8 +124,8 @@ xdn3n gn3 xb3 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=
 
 * BIT 2
 * 8 half-LSB units
-* 8 half-LSB units of 2/8 under 2/2 cascodes, drawn as fingers of one device pair
-xs2 s2 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=41.28 ps=41.28 nf=8
+* 8 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
+xs2 s2 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=41.28 ps=41.28 nf=8
 xc2 c2 ib_dac s2 vs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=41.28 ps=41.28 nf=8
 * 0.21 um of switch per half-unit puts every common node at one level
 xst2 tri gp2 c2 avdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=4.52 ps=4.52 nf=1
@@ -144,8 +145,8 @@ xdn2n gn2 xb2 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=
 
 * BIT 1
 * 4 half-LSB units
-* 4 half-LSB units of 2/8 under 2/2 cascodes, drawn as fingers of one device pair
-xs1 s1 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 nf=4
+* 4 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
+xs1 s1 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=20.64 ps=20.64 nf=4
 xc1 c1 ib_dac s1 vs sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=20.64 ps=20.64 nf=4
 * 0.21 um of switch per half-unit puts every common node at one level
 xst1 tri gp1 c1 avdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.84 ps=2.84 nf=1
@@ -165,8 +166,8 @@ xdn1n gn1 xb1 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=
 
 * BIT 0
 * 2 half-LSB units
-* 2 half-LSB units of 2/8 under 2/2 cascodes, drawn as fingers of one device pair
-xs0 s0 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=10.32 ps=10.32 nf=2
+* 2 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
+xs0 s0 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 nf=2
 xc0 c0 ib_dac s0 vs sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=10.32 ps=10.32 nf=2
 * 0.21 um of switch per half-unit puts every common node at one level
 xst0 tri gp0 c0 avdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=2.0 ps=2.0 nf=1
@@ -199,8 +200,8 @@ cw_ref_s ref_s avss 30f $ wire estimate
 .ends rebquad_dac
 
 .subckt rebquad_dac_unit vs pb vc out
-* 2/8 lvt, the half-LSB source matched to the input units
-xm out_s pb vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* 2/4 lvt, the half-LSB source matched to the input units
+xm out_s pb vs vs sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * 2/2 lvt cascode
 xc out vc out_s vs sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 .ends rebquad_dac_unit

@@ -69,6 +69,14 @@ def test_start_time_of_a_first_order_rise():
     assert start_time(time, value, 1e-6) == pytest.approx(0.2e-6 * np.log(100), rel=0.01)
 
 
+def test_start_time_against_a_given_final_value():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.where(time < 1e-6, 0.0, 0.25)
+    value[time > 9e-6] = 0.2505
+    assert start_time(time, value, 1e-6) == pytest.approx(0.0, abs=2e-9)
+    assert start_time(time, value, 1e-6, final=0.253) == pytest.approx(8e-6, rel=0.01)
+
+
 def test_start_time_sees_a_late_excursion():
     time = np.linspace(0, 10e-6, 10001)
     value = np.full(time.size, 0.25)

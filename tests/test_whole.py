@@ -49,7 +49,8 @@ def test_ideal_record_gives_the_fit_figures():
     assert result["phase_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert result["amplitude_mismatch_pct"] == pytest.approx(0.0, abs=0.05)
     assert result["settle_error_pct"] < 0.1
-    assert result["ref_start_us"] == pytest.approx(0.3 * np.log(100), rel=0.02)
+    # V(ref_c) is read once a clock, so the start time is known to one period
+    assert result["ref_start_us"] == pytest.approx(0.3 * np.log(100), abs=0.07)
     assert result["tri_tau_ns"] == pytest.approx(3.0, rel=0.05)
     assert abs(result["clip_pct"]) < 0.5
 
@@ -67,7 +68,16 @@ def test_swapped_outputs_give_minus_180():
 
 def test_slow_reference_shows_in_start():
     result = figures(synthetic_table(ref_tau=1.0e-6), PARAMETERS)
-    assert result["ref_start_us"] == pytest.approx(np.log(100), rel=0.02)
+    assert result["ref_start_us"] == pytest.approx(np.log(100), abs=0.07)
+
+
+def test_switching_glitch_between_samples_does_not_count():
+    table = synthetic_table()
+    time = table["time"]
+    since_edge = (time - TCLK / 2) % TCLK
+    table["v(xdut.ref_c)"] = table["v(xdut.ref_c)"] * (1 + 0.05 * (since_edge < 2e-9) * (time > 3e-6))
+    result = figures(table, PARAMETERS)
+    assert result["ref_start_us"] == pytest.approx(0.3 * np.log(100), abs=0.07)
 
 
 def test_slow_wake_shows_in_settling():

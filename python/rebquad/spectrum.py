@@ -59,8 +59,8 @@ def analyse(samples, cycles):
 
 def phase_error_deg(sine, cosine, cycles):
     """Phase of cosine to sine, less 90 degrees, wrapped to (-180, 180]."""
-    lead = analyse(cosine, cycles).phase_deg - analyse(sine, cycles).phase_deg - 90.0
-    return float(-((-lead + 180.0) % 360.0 - 180.0))
+    error = analyse(cosine, cycles).phase_deg - analyse(sine, cycles).phase_deg - 90.0
+    return float(-((-error + 180.0) % 360.0 - 180.0))
 
 
 def amplitude_mismatch_pct(sine, cosine, cycles):

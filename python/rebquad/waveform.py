@@ -86,12 +86,16 @@ def settle_error_pct(samples, per_period, first_crest, final_periods=4):
     return float(100.0 * np.max(np.abs(peaks - final)) / final)
 
 
-def start_time(time, value, start, tolerance=0.01):
-    """Time from `start` until the trace last enters the band final*(1 +/- tolerance)."""
+def start_time(time, value, start, tolerance=0.01, final=None):
+    """Time from `start` until the trace last enters the band final*(1 +/- tolerance).
+
+    The final value defaults to the trace's last point.
+    """
     time, value = _checked_trace(time, value)
     if not time[0] <= start < time[-1]:
         raise MeasurementError("start lies outside the trace")
-    final = value[-1]
+    if final is None:
+        final = value[-1]
     if final == 0.0:
         raise MeasurementError("final value is zero")
     outside = np.abs(value - final) > tolerance * abs(final)

@@ -79,7 +79,12 @@ def figures(table, parameters):
         worst = max(worst, settle_error_pct(record, STEPS, crest, PERIODS))
     result["settle_error_pct"] = worst
 
-    result["ref_start_us"] = 1e6 * start_time(time, table["v(xdut.ref_c)"], enable)
+    # V(ref_c) is read at the mid-interval instants too, so the glitch of each
+    # step counts only where it is still there when the outputs are sampled.
+    instants = period * np.arange(1, int(round(last / period)) + 1)
+    reference = mid_interval_samples(time, table["v(xdut.ref_c)"], instants[0], instants.size, period)
+    final = float(np.mean(reference[-count:]))
+    result["ref_start_us"] = 1e6 * start_time(instants, reference, enable, final=final)
     edges = period / 2 + period * np.arange(int(first / period), int(last / period))
     result["tri_tau_ns"] = 1e9 * triangle_tau(time, table["v(xdut.tri)"], table["v(xdut.ref_s)"], edges, period)
     return result
