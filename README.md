@@ -16,7 +16,37 @@ clk, rst_n, en, tw[23:0]
 
 ## Results
 
-@RESULTS@
+All figures below come from one run of `signoff run signoff/rebquad.toml` on the schematic (hand-written netlists with junction areas and estimated wire loads, no layout drawn yet), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. The same run leaves spec/table.md under build/signoff/rebquad/.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Sine SFDR at fclk/64, typical | at least 45 dBc | 49.4 dBc | tt | met, schematic |
+| Sine SFDR, every corner | at least 40 dBc | 42.3 dBc | fast_hot | met, schematic (extracted core not drawn) |
+| Sine SFDR over the mismatch run | at least 38 dBc | 39.9 dBc | tt sample 24 | met, schematic |
+| Sine SFDR after extraction (stretch) | at least 50 dBc | 49.4 dBc | tt | missed, schematic |
+| Quadrature phase error, mismatch run | within 1.5 deg | -0.004 deg | tt sample 30 | met, schematic |
+| Cosine to sine amplitude, mismatch run | within 2% | 0.26% | tt sample 30 | met, schematic |
+| Sine peak over its typical value | 0.6 to 1.5 | 0.80 (1.12 at fast_hot) | slow_cold | met, schematic |
+| Peak compression at 1.62 V, slow and cold | at most 1% | -0.82% | slow_cold | met, schematic |
+| Output peaks from 3 us after enable | within 1% | 0.0005% | slow_cold | met, schematic |
+| Reference start, enable to 1% of V(ref_c) | at most 2 us | 1.38 us | tt | met, schematic |
+| Analog power, enabled | at most 600 uW | 569 uW | tt | met, schematic |
+| Analog current, powered down | at most 1 uA | 71 nA | fast_hot | met, schematic |
+| DAC INL over all 128 codes (own row) | at most 0.25 LSB | 0.003 LSB | tt | met, schematic |
+| Cosine follower phase margins (own rows) | at least 45 deg | 32.4 deg | fast_hot | missed, schematic |
+| Model agreement, model THD, logic bench, flow | | | | not built |
+
+![Whole circuit at tt, schematic](doc/whole_spectrum_tt.png)
+
+The plot above was made by benches/plot_spectrum.py from the tt run of that sign-off. The typical differential sine peak is 248.6 mV (whole bench, tt, schematic), the value that peak_ratio divides by. The time constant of tri against ref_s is 2.3 ns at tt and 2.2 ns at fast_hot (whole bench). The dual-shaper fit gives 68.95 dBc with continuous phase and 67.90 dBc at fclk/64 with the 7-bit fold (`make budget`, from the fitted parameters in the thesis on direct digital frequency synthesis with triangular to sine shapers, section 3.3.1).
+
+Spur margin left after the fit, split in the ratio of the first estimates (`make budget`):
+
+| Contributor | At 45 dBc (typical) | At 38 dBc (mismatch run) |
+|---|---|---|
+| DAC INL at the used codes | 0.71e-3 | 1.65e-3 |
+| Shaper square-law error and mismatch | 3.95e-3 | 9.22e-3 |
+| Switch glitch and triangle settling | 0.56e-3 | 1.32e-3 |
 
 ## Set-up and use
 
@@ -80,7 +110,9 @@ Clock, reset, enable and the logic outputs reach the analog blocks through kit s
 
 Everything not met or not built stands in `signoff/pending`, which CI prints. The model bench (real-number SystemVerilog model and its block characterisation), the logic bench and reset test, the OpenROAD flow of the logic, the drawn and extracted core and the four planted faults are not built yet. Every row on the extracted core therefore stands open, and the schematic figures above are the best ones so far.
 
-@CPU@
+## Run time
+
+One whole-circuit run at tt (25 us of transient with the logic in Verilator) took 7.5 minutes of wall time on one core, while seven other simulations ran beside it, against 3 minutes in the first estimate. The whole sign-off run took 34 minutes of wall time and 236 CPU minutes on 8 cores. On a 2-core machine we expect about two hours, near the CI limit.
 
 ## Documents
 

@@ -30,9 +30,9 @@ The first DAC repeated its 2/8 unit and 2/2 cascode as 281 subcircuit instances.
 
 The DAC's bias line carried about 25 pF of unit gate (2/8 lvt units). The reference's boost slews it, but its last approach ran with a time constant of about 0.3 us, set by that capacitance over the gm of the input diode. The triangle reached 1% of its final value 1.85 us after en at tt and 3.53 us at slow_cold (dac_pair), and V(ref_c) reached 1% 3.25 us after en at slow_cold in the whole circuit (read at the mid-interval instants).
 
-The units are now 2/4. That halves the gate on the line and raises the diode's gm by about 1.4, and V(ref_c) reaches 1% at 1.38 us at tt, 1.38 us at slow_cold and 1.31 us at fast_hot (whole bench, schematic). The price is a unit current sigma near 2.8% instead of 2%, and at fast_hot the sine SFDR fell from 44.1 to 42.3 dBc, which the shorter units' lower output resistance may explain. The nominal INL over all codes stays at 0.003 LSB (dac_step, tt).
+A first attempt at a local wake path was simulated and not adopted. The input diode drove its own node, and for a timed window a follower pulled the array line onto it against a diode eight times wider. The triangle reached 1% at 1.36 us at tt instead of 2.00 us (dac_pair), but 3.28 us at slow_cold and 2.12 us at fast_hot, V_X moved by 0.27% at fast_hot, and the powered-down current of reference and DAC rose from 55 nA to 189 nA at fast_hot. Two causes limited it. The reference's boost drags the DAC's cascode-gate line down to about 0.1 V, and it recovers through 21.4 kohm in 0.6 to 1 us. The window timer also varied from 0.9 us to 3.3 us over the corners.
 
-A first attempt at a local wake path was simulated and not adopted. The input diode drove its own node, and for a timed window a follower pulled the array line onto it against a diode eight times wider. The triangle reached 1% at 1.36 us at tt instead of 2.00 us (dac_pair), but 3.28 us at slow_cold and 2.12 us at fast_hot, V_X moved by 0.27% at fast_hot, and the powered-down current of reference and DAC rose from 55 nA to 189 nA at fast_hot. Two causes remain. The reference's boost drags the DAC's cascode-gate line down to about 0.1 V, and it recovers through 21.4 kohm in 0.6 to 1 us. The window timer also varied from 0.9 us to 3.3 us over the corners.
+The units are now 2/4. That halves the gate on the line and raises the diode's gm by about 1.4, and V(ref_c) reaches 1% at 1.38 us at tt, 1.38 us at slow_cold and 1.31 us at fast_hot (whole bench, schematic). The price is a unit current sigma near 2.8% instead of 2%, and at fast_hot the sine SFDR fell from 44.1 to 42.3 dBc, which the shorter units' lower output resistance may explain. The nominal INL over all codes stays at 0.003 LSB (dac_step, tt).
 
 ## Reference start read at the mid-interval instants
 
