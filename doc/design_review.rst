@@ -118,7 +118,8 @@ Cases from the second reading
        codes (with the string and the shapers' gate load) to 0.25 LSB at tt.
        The same bound and an SFDR of 40 dBc at tw = 2^14 belong to the model
        bench, which is not built yet and stands in signoff/pending.
-     - dac_inl row (dac_step bench); model bench when built.
+     - dac_inl row (dac_step bench). With d[0] and d[3] swapped in a copy of
+       the DAC, dac_step reads 7.57 LSB at tt. Model bench when built.
    * - B
      - The sine pair's common source settles with C_S / (gm1 + gm2). With
        370 um^2 devices at 25 uA this is near 28 ns, and a 30 mV triangle step
