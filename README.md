@@ -112,7 +112,7 @@ Everything not met or not built stands in `signoff/pending`, which CI prints. Th
 
 ## Run time
 
-One whole-circuit run at tt (25 us of transient with the logic in Verilator) took 7.5 minutes of wall time on one core, while seven other simulations ran beside it, against 3 minutes in the first estimate. The whole sign-off run took 34 minutes of wall time and 236 CPU minutes on 8 cores. On a 2-core machine we expect about two hours, near the CI limit.
+One whole-circuit run at tt (25 us of transient with the logic in Verilator) took 7.5 minutes of wall time on one core, while seven other simulations ran beside it, against 3 minutes in the first estimate. The whole sign-off run took 34 minutes of wall time and 236 CPU minutes on 8 cores, and the whole of `.ci/run` on a clean clone with an empty HOME took 36 minutes (237 CPU minutes). On a 2-core machine we expect about two hours, near the CI limit.
 
 ## Documents
 
