@@ -1,6 +1,7 @@
 .subckt rebquad_cosine avdd avss en i_cos0 i_cos1 i_cos2 i_cos3 tri ref_c c_p c_n
 
 * ENABLE
+* minimum inverter, it drives only clamp gates
 xinvp en_b en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xinvn en_b en avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 nf=1
 
@@ -21,6 +22,7 @@ xfollower_b avdd avss i_cos3 drain_b drain_b ref_c tri c_n i_cos1 rebquad_cosine
 cw_c_n c_n avss 30f
 
 * POWER-DOWN CLAMPS
+* minimum devices, they carry no current once the lines are at their rails
 xclamp_sink i_cos1 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xclamp_da drain_a en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xclamp_db drain_b en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
@@ -39,6 +41,7 @@ xreplica drain gate_replica source source sky130_fd_pr__pfet_01v8_lvt w=8.44 l=4
 xsquare out gate_square source source sky130_fd_pr__pfet_01v8_lvt w=8.44 l=4 ad=2.45 as=2.45 pd=18.1 ps=18.1 nf=1
 * lvt and wide for a low Vgs, which keeps xreplica saturated at fast_hot
 xshunt source shunt_gate avss avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.2 ps=21.2 nf=1
+* matched to the replica sink diode, 72 um^2 for about 0.6% sink mismatch sigma
 xsink drain sink_gate avss avss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=25.2 ps=25.2 nf=1
 * 1.2 pF sets the dominant loop pole on the high-impedance drain
 xcomp drain avss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5

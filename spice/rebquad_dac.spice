@@ -39,7 +39,6 @@ xh0 vs pb ib_dac tri rebquad_dac_unit
 xh1 vs pb ib_dac ref_s rebquad_dac_unit
 
 * BIT 6
-* 128 half-LSB units
 * 128 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
 xs6 s6 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=256 l=4 ad=74.24 as=74.24 pd=660.48 ps=660.48 nf=128
 xc6 c6 ib_dac s6 vs sky130_fd_pr__pfet_01v8_lvt w=256 l=2 ad=74.24 as=74.24 pd=660.48 ps=660.48 nf=128
@@ -60,7 +59,6 @@ xdn6p gn6 xb6 avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=2 
 xdn6n gn6 xb6 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.84 ps=2.84
 
 * BIT 5
-* 64 half-LSB units
 * 64 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
 xs5 s5 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=128 l=4 ad=37.12 as=37.12 pd=330.24 ps=330.24 nf=64
 xc5 c5 ib_dac s5 vs sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=330.24 ps=330.24 nf=64
@@ -81,7 +79,6 @@ xdn5p gn5 xb5 avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=2 
 xdn5n gn5 xb5 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.84 ps=2.84
 
 * BIT 4
-* 32 half-LSB units
 * 32 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
 xs4 s4 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=165.12 ps=165.12 nf=32
 xc4 c4 ib_dac s4 vs sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=165.12 ps=165.12 nf=32
@@ -102,7 +99,6 @@ xdn4p gn4 xb4 avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=2 
 xdn4n gn4 xb4 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.84 ps=2.84
 
 * BIT 3
-* 16 half-LSB units
 * 16 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
 xs3 s3 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=82.56 ps=82.56 nf=16
 xc3 c3 ib_dac s3 vs sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=82.56 ps=82.56 nf=16
@@ -123,7 +119,6 @@ xdn3p gn3 xb3 avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=2 
 xdn3n gn3 xb3 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.84 ps=2.84
 
 * BIT 2
-* 8 half-LSB units
 * 8 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
 xs2 s2 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=41.28 ps=41.28 nf=8
 xc2 c2 ib_dac s2 vs sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=41.28 ps=41.28 nf=8
@@ -144,7 +139,6 @@ xdn2p gn2 xb2 avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=2 
 xdn2n gn2 xb2 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.84 ps=2.84
 
 * BIT 1
-* 4 half-LSB units
 * 4 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
 xs1 s1 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=20.64 ps=20.64 nf=4
 xc1 c1 ib_dac s1 vs sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=20.64 ps=20.64 nf=4
@@ -165,7 +159,6 @@ xdn1p gn1 xb1 avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=2 
 xdn1n gn1 xb1 avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.84 ps=2.84
 
 * BIT 0
-* 2 half-LSB units
 * 2 half-LSB units of 2/4 under 2/2 cascodes, drawn as fingers of one device pair
 xs0 s0 pb vs vs sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 nf=2
 xc0 c0 ib_dac s0 vs sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=10.32 ps=10.32 nf=2

@@ -1,6 +1,7 @@
 .subckt rebquad_reference avdd avss en ib_dac ib_core
 
 * ENABLE INVERTER
+* minimum inverter, it drives only clamp and timer gates
 xenp enb en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
 xenn enb en avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
 
@@ -35,6 +36,7 @@ cw_ng ng avss 30f $ wire estimate
 cw_pg pg avss 30f $ wire estimate
 
 * POWER-DOWN CLAMPS
+* minimum devices, they carry no current once the lines are at their rails
 xcpg pg en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
 xcng ng enb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
 
@@ -45,9 +47,11 @@ xcng ng enb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2
 xmt tm pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * 10x10 um MIM, about 0.2 pF, a few hundred ns to the gate threshold
 xct tm avss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* minimum device, it only empties the timer while en is low
 xctc tm enb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
 
 * BOOST GATE, NOR OF TIMER AND ENB
+* minimum logic, it switches once a wake-up
 xbp1 bn tm avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
 xbp2 boost enb bn avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.84 ps=2.84
 xbn1 boost tm avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
@@ -57,6 +61,7 @@ xbn2 boost enb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 * The leg injects into ng only until a small copy of the loop current has charged ts, so
 * it stops as soon as the loop conducts and never drags the loop far above its point.
 xmts ts pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* minimum logic, it switches once a wake-up
 xtsc ts enb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
 xsdp sx ts avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
 xsdn sx ts avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2

@@ -1,6 +1,7 @@
 .subckt rebquad_sine avdd avss en ib_core tri ref_s s_p s_n i_cos0 i_cos1 i_cos2 i_cos3
 
 * ENABLE
+* minimum inverter, it drives only clamp gates
 xinvp en_b en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xinvn en_b en avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 nf=1
 
@@ -29,6 +30,7 @@ cw_ib_core ib_core avss 50f
 * amplitude than the square law predicts for its tail.
 * 49 units, tail
 xtail tail_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=147 l=4 ad=42.63 as=42.63 pd=164.5 ps=164.5 nf=49
+* cascode units 4/1, one above each source unit
 xtail_casc common ib_core tail_d avdd sky130_fd_pr__pfet_01v8_lvt w=196 l=1 ad=56.84 as=56.84 pd=214.5 ps=214.5 nf=49
 * 48 + 24 units, gamma*I0 + 2*I_r
 xcp cp_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=216 l=4 ad=62.64 as=62.64 pd=243.5 ps=243.5 nf=72
@@ -55,6 +57,7 @@ cnw_common common avss 80f
 cw_common common avss 20f
 
 * POWER-DOWN CLAMPS
+* minimum devices, they carry no current once the lines are at their rails
 xclamp_g bank_g en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xclamp_c ib_core en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xclamp_r bank_rail en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
