@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from rebquad.records import read_parameters, read_table  # noqa: E402
-from rebquad.whole import PERIODS, STEPS, mid_interval_samples  # noqa: E402
+from rebquad.whole import PERIODS, final_window, mid_interval_samples  # noqa: E402
 
 COLUMNS = ["time", "v(sin_p)", "v(sin_n)", "v(cos_p)", "v(cos_n)"]
 
@@ -19,10 +19,8 @@ def main(folder, output):
     folder = Path(folder)
     table = read_table(folder / "whole.dat", COLUMNS)
     parameters = read_parameters(folder / "run.sp", ["tclk", "tstop"])
-    period = parameters["tclk"]
-    count = PERIODS * STEPS
-    last = np.floor(parameters["tstop"] / period + 1e-9) * period
-    first = last - (count - 1) * period
+    first, count, period = final_window(parameters)
+    last = first + (count - 1) * period
     time = table["time"]
     sine = mid_interval_samples(time, table["v(sin_p)"] - table["v(sin_n)"], first, count, period)
     cosine = mid_interval_samples(time, table["v(cos_p)"] - table["v(cos_n)"], first, count, period)

@@ -117,3 +117,12 @@ def test_deck_parameters(tmp_path):
     deck.write_text("title\n.param tclk=62.5n\n")
     with pytest.raises(MeasurementError):
         read_parameters(deck, ["tclk", "tenable"])
+
+
+def test_final_window_ends_on_the_last_whole_period():
+    from rebquad.whole import final_window
+    first, count, period = final_window(PARAMETERS)
+    assert count == 256
+    assert first + (count - 1) * period == pytest.approx(25.0e-6)
+    with pytest.raises(MeasurementError):
+        final_window({"tclk": TCLK, "tstop": 10e-6})

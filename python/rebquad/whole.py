@@ -19,6 +19,21 @@ def mid_interval_samples(time, value, first, count, period):
     return np.interp(instants, time, value)
 
 
+def final_window(parameters):
+    """Instants of the last PERIODS * STEPS mid-interval samples: (first, count, period).
+
+    Clock edges at the logic are tclk/2 + k tclk, so mid-interval lies at whole
+    multiples of tclk.
+    """
+    period = parameters["tclk"]
+    count = PERIODS * STEPS
+    last = np.floor(parameters["tstop"] / period + 1e-9) * period
+    first = last - (count - 1) * period
+    if first <= 0.0:
+        raise MeasurementError("run is shorter than the sampled window")
+    return first, count, period
+
+
 def crest_offset(samples, steps):
     """Sample position, within a half period, of a crest of the record's fundamental."""
     cycles = samples.size // steps
@@ -46,14 +61,9 @@ def triangle_tau(time, tri, ref_s, clock_edges, period):
 
 def figures(table, parameters):
     time = table["time"]
-    period = parameters["tclk"]
     enable = parameters["tenable"]
-    stop = parameters["tstop"]
-    count = PERIODS * STEPS
-
-    # Clock edges at the logic are tclk/2 + k tclk; mid-interval lies tclk/2 later.
-    last = np.floor(stop / period + 1e-9) * period
-    first = last - (count - 1) * period
+    first, count, period = final_window(parameters)
+    last = first + (count - 1) * period
     sine = mid_interval_samples(time, table["v(sin_p)"] - table["v(sin_n)"], first, count, period)
     cosine = mid_interval_samples(time, table["v(cos_p)"] - table["v(cos_n)"], first, count, period)
 
