@@ -3,7 +3,7 @@ BUILD  := build
 LOGIC  := $(BUILD)/logic
 CONFIG := signoff/rebquad.toml
 
-.PHONY: all setup logic test budget whole off signoff clean
+.PHONY: all setup logic test budget whole off signoff layout clean
 
 all: logic
 
@@ -38,8 +38,18 @@ whole: logic
 off:
 	signoff sim $(CONFIG) off --corner fast_hot
 
+# CROSSINGS, OUTSIDE CI
+crossings: logic
+	$(PYTHON) benches/crossings.py
+
 signoff: logic
 	signoff run $(CONFIG)
+
+# LAYOUT
+layout:
+	mkdir -p $(BUILD)/layout && cd $(BUILD)/layout && magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/rebquad_core.tcl \
+	    < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
 
 clean:
 	rm -rf $(BUILD)

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from rebquad.spectrum import MeasurementError
-from rebquad.waveform import clip_pct, settle_error_pct, start_time, step_time_constant
+from rebquad.waveform import (clip_pct, common_mode_pp, settle_error_pct, start_time, step_time_constant,
+                              wake_peak_ratio)
 
 N = 256
 CYCLES = 4
@@ -107,3 +108,39 @@ def test_time_constant_fails_without_a_decay():
     time = np.linspace(0, 200e-9, 401)
     with pytest.raises(MeasurementError):
         step_time_constant(time, np.ones(time.size), 50e-9, 3e-9, 12e-9, 100e-9)
+
+
+def test_common_mode_is_the_mean_of_the_pair():
+    difference = 0.1 * np.sin(ANGLE)
+    step = 0.04 * (np.arange(N) % 64 >= 32)
+    positive = 0.3 + difference + step
+    negative = 0.3 - difference + step
+    assert common_mode_pp(positive, negative) == pytest.approx(0.04)
+    # a step on one side alone moves the common mode by half of it
+    assert common_mode_pp(positive, 0.3 - difference) == pytest.approx(0.02)
+
+
+def test_common_mode_fails_on_bad_records():
+    with pytest.raises(MeasurementError):
+        common_mode_pp(np.zeros(8), np.zeros(7))
+    with pytest.raises(MeasurementError):
+        common_mode_pp(np.array([0.1, np.nan]), np.zeros(2))
+
+
+def test_wake_peak_ratio_reads_the_overshoot():
+    time = np.linspace(0.0, 10e-6, 10001)
+    value = 0.25 * np.sin(2 * np.pi * 1e6 * time)
+    value = np.where(time < 1e-6, 0.0, value) * np.where((time > 1e-6) & (time < 2e-6), 2.0, 1.0)
+    assert wake_peak_ratio(time, value, 1e-6, 4e-6, 6e-6) == pytest.approx(2.0, rel=1e-3)
+    assert wake_peak_ratio(time, value, 2.5e-6, 4e-6, 6e-6) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_wake_peak_ratio_fails_on_bad_spans():
+    time = np.linspace(0.0, 10e-6, 1001)
+    value = np.sin(2 * np.pi * 1e6 * time)
+    with pytest.raises(MeasurementError):
+        wake_peak_ratio(time, value, 4e-6, 1e-6, 6e-6)
+    with pytest.raises(MeasurementError):
+        wake_peak_ratio(time, np.where(time > 5e-6, 0.0, value), 1e-6, 4e-6, 6e-6)
+    with pytest.raises(MeasurementError):
+        wake_peak_ratio(time, value, 1e-6, 4e-6, 12e-6)

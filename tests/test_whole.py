@@ -9,7 +9,7 @@ from rebquad.whole import figures
 
 TCLK = 62.5e-9
 ENABLE = 1e-6
-STOP = 25.01e-6
+STOP = 24.01e-6
 
 
 def synthetic_table(gain_cos=1.0, cos_sign=1.0, ref_tau=0.3e-6, tri_tau=3e-9, swap=False, wake_tau=0.2e-6):
@@ -87,6 +87,35 @@ def test_slow_wake_shows_in_settling():
     assert result["settle_error_pct"] > 3.5
 
 
+def test_ideal_record_has_flat_common_mode_and_no_wake_overshoot():
+    result = figures(synthetic_table(), PARAMETERS)
+    assert result["cm_step_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert 0.9 < result["wake_peak_ratio"] <= 1.0 + 1e-9
+
+
+@pytest.mark.parametrize("sine_step, cosine_step", [(0.02, 0.05), (0.05, 0.02)])
+def test_common_mode_step_takes_the_worse_pair(sine_step, cosine_step):
+    table = synthetic_table()
+    octant = np.floor((table["time"] - TCLK / 2) / (8 * TCLK)) % 2
+    for name, step in (("sin", sine_step), ("cos", cosine_step)):
+        table[f"v({name}_p)"] = table[f"v({name}_p)"] + step * octant
+        table[f"v({name}_n)"] = table[f"v({name}_n)"] + step * octant
+    result = figures(table, PARAMETERS)
+    assert result["cm_step_mv"] == pytest.approx(50.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("pair", ["sin", "cos"])
+def test_wake_overshoot_shows_on_either_pair(pair):
+    table = synthetic_table()
+    time = table["time"]
+    boost = 1.0 + 1.5 * ((time > ENABLE) & (time < ENABLE + 0.5e-6))
+    table[f"v({pair}_p)"] = 0.3 + (table[f"v({pair}_p)"] - 0.3) * boost
+    table[f"v({pair}_n)"] = 0.3 + (table[f"v({pair}_n)"] - 0.3) * boost
+    result = figures(table, PARAMETERS)
+    assert result["wake_peak_ratio"] > 1.5
+    assert result["wake_peak_ratio"] < 2.5 + 1e-9
+
+
 def test_short_record_fails():
     table = synthetic_table()
     short = {name: values[: values.size // 2] for name, values in table.items()}
@@ -123,6 +152,6 @@ def test_final_window_ends_on_the_last_whole_period():
     from rebquad.whole import final_window
     first, count, period = final_window(PARAMETERS)
     assert count == 256
-    assert first + (count - 1) * period == pytest.approx(25.0e-6)
+    assert first + (count - 1) * period == pytest.approx(24.0e-6)
     with pytest.raises(MeasurementError):
         final_window({"tclk": TCLK, "tstop": 10e-6})

@@ -1,6 +1,6 @@
 combiner octant routing, settling and drain glitch at 16 MHz
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include benches/rebquad_next_stage.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/rebquad_next_stage.spice
 
 * SUPPLIES
 * The combiner has its own avdd so its drivers' current is measured alone.

@@ -125,3 +125,29 @@ def step_time_constant(time, value, edge, early, late, settled):
     if first == 0.0 or second == 0.0 or np.sign(first) != np.sign(second) or abs(second) >= abs(first):
         raise MeasurementError("residue does not decay like one exponential")
     return float((late - early) / np.log(first / second))
+
+
+def common_mode_pp(positive, negative):
+    """Peak-to-peak of the common mode (positive + negative) / 2 over the given samples."""
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    if positive.ndim != 1 or positive.shape != negative.shape or positive.size < 2:
+        raise MeasurementError("common mode needs two matching records of 2 samples or more")
+    if not (np.all(np.isfinite(positive)) and np.all(np.isfinite(negative))):
+        raise MeasurementError("record holds a non-finite sample")
+    middle = 0.5 * (positive + negative)
+    return float(np.max(middle) - np.min(middle))
+
+
+def wake_peak_ratio(time, value, start, stop, final_from):
+    """Largest |value| from start to stop over the largest |value| from final_from to the end."""
+    time, value = _checked_trace(time, value)
+    if not time[0] <= start < stop <= final_from < time[-1]:
+        raise MeasurementError("need start < stop <= final_from inside the trace")
+    wake = np.abs(value[(time >= start) & (time <= stop)])
+    final = np.abs(value[time >= final_from])
+    if wake.size == 0 or final.size < 2:
+        raise MeasurementError("wake or final span holds no point")
+    if np.max(final) <= 0.0:
+        raise MeasurementError("final span is flat at zero")
+    return float(np.max(wake) / np.max(final))

@@ -4,7 +4,8 @@ import numpy as np
 
 from rebquad.datasheet import TYPICAL_PEAK_V
 from rebquad.spectrum import MeasurementError, amplitude_mismatch_pct, analyse, phase_error_deg
-from rebquad.waveform import clip_pct, settle_error_pct, start_time, step_time_constant
+from rebquad.waveform import (clip_pct, common_mode_pp, settle_error_pct, start_time, step_time_constant,
+                              wake_peak_ratio)
 
 PERIODS = 4
 STEPS = 64
@@ -88,6 +89,19 @@ def figures(table, parameters):
         crest = (crest_offset(record[-count:], STEPS) + (total - count)) % (STEPS / 2)
         worst = max(worst, settle_error_pct(record, STEPS, crest, PERIODS))
     result["settle_error_pct"] = worst
+
+    # Common mode of each pair at the mid-interval instants, and the largest
+    # output while waking against the largest in the sampled window.
+    cm_step = 0.0
+    wake_ratio = 0.0
+    for name in ("sin", "cos"):
+        positive = mid_interval_samples(time, table[f"v({name}_p)"], first, count, period)
+        negative = mid_interval_samples(time, table[f"v({name}_n)"], first, count, period)
+        cm_step = max(cm_step, 1e3 * common_mode_pp(positive, negative))
+        trace = table[f"v({name}_p)"] - table[f"v({name}_n)"]
+        wake_ratio = max(wake_ratio, wake_peak_ratio(time, trace, enable, enable + SETTLE_AFTER, first))
+    result["cm_step_mv"] = cm_step
+    result["wake_peak_ratio"] = wake_ratio
 
     # V(ref_c) is read at the mid-interval instants too, so the glitch of each
     # step counts only where it is still there when the outputs are sampled.
