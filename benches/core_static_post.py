@@ -4,8 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from rebquad.records import read_parameters, read_table  # noqa: E402
-from rebquad.spectrum import MeasurementError  # noqa: E402
+from rebquad.records import print_figures, read_parameters, read_table  # noqa: E402
 from rebquad.static import static_figures, tables_from_record  # noqa: E402
 
 
@@ -18,14 +17,7 @@ def read_tables(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = static_figures(read_tables(folder))
-    except MeasurementError as error:
-        print(f"core_static_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(lambda: static_figures(read_tables(folder)), "core_static_post")
 
 
 if __name__ == "__main__":

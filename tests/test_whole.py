@@ -155,3 +155,17 @@ def test_final_window_ends_on_the_last_whole_period():
     assert first + (count - 1) * period == pytest.approx(24.0e-6)
     with pytest.raises(MeasurementError):
         final_window({"tclk": TCLK, "tstop": 10e-6})
+
+
+def test_figures_are_printed_or_the_run_fails(capsys):
+    from rebquad.records import print_figures
+    assert print_figures(lambda: {"sine_sfdr_dbc": 49.25, "cm_step_mv": 2.5}, "bench") == 0
+    assert capsys.readouterr().out == "sine_sfdr_dbc = 49.25\ncm_step_mv = 2.5\n"
+
+    def broken():
+        raise MeasurementError("whole.dat is missing")
+
+    assert print_figures(broken, "bench") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "whole.dat is missing" in captured.err

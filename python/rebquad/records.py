@@ -1,6 +1,7 @@
 """Reading the whole-circuit bench's data and deck."""
 
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -51,3 +52,15 @@ def read_parameters(path, names):
     if missing:
         raise MeasurementError(f"{path} lacks .param {', '.join(missing)}")
     return found
+
+
+def print_figures(compute, program):
+    """Prints each figure that compute() returns as 'name = value'; exit status 1 on a MeasurementError."""
+    try:
+        result = compute()
+    except MeasurementError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
