@@ -1,6 +1,6 @@
 import pytest
 
-from rebquad.budget import margin_split, spur_fraction
+from rebquad.budget import STRING_R_TRI_OVER_R_SIGMA_PCT, combined_sigma, margin_split, spur_fraction
 
 
 def test_split_fills_the_margin_exactly():
@@ -18,3 +18,15 @@ def test_split_follows_the_weights():
 def test_fit_worse_than_target_fails():
     with pytest.raises(ValueError):
         margin_split(50.0, 45.0)
+
+
+def test_sigmas_add_in_quadrature():
+    assert combined_sigma(0.3, 0.4) == pytest.approx(0.5)
+    assert combined_sigma(0.4, 0.3) == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        combined_sigma(0.3, -0.4)
+
+
+def test_string_ratio_estimate():
+    # one unit against nine of the same sigma
+    assert STRING_R_TRI_OVER_R_SIGMA_PCT == pytest.approx(0.1265, abs=1e-4)

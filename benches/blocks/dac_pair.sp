@@ -16,8 +16,12 @@ xi4 nd 0 0 avdd avdd d4 sky130_fd_sc_hd__inv_2
 xi5 nd 0 0 avdd avdd d5 sky130_fd_sc_hd__inv_2
 xi6 nd 0 0 avdd avdd d6 sky130_fd_sc_hd__inv_2
 
-xref avdd 0 en ib_dac ib_core rebquad_reference
-xdac avdd 0 en d0 d1 d2 d3 d4 d5 d6 ib_dac tri ref_s ref_c rebquad_dac
+* The DAC's input current and its own ground current (the whole string) are read through
+* zero-volt sources.
+xref avdd 0 en ib_ref ib_core rebquad_reference
+vsd ib_dac ib_ref 0
+vgd dac_gnd 0 0
+xdac avdd dac_gnd en d0 d1 d2 d3 d4 d5 d6 ib_dac tri ref_s ref_c rebquad_dac
 
 * SHAPER GATE LOAD TO THEIR COMMON SOURCE
 vcs cs 0 1.1
@@ -37,7 +41,7 @@ xpb 0 0 sb sb sky130_fd_pr__pfet_01v8_lvt w=53.6 l=8 ad=15.5 as=15.5 pd=108.4 ps
 .control
 set num_threads=1
 option method=gear
-save en ib_dac tri ref_s ref_c sa sb i(vsc) i(vdd)
+save en ib_dac tri ref_s ref_c sa sb i(vsc) i(vdd) i(vsd) i(vgd)
 tran 1n 8u
 let vd = v(tri) - v(ref_s)
 meas tran vd127 avg vd from=5.5u to=5.95u
@@ -56,5 +60,16 @@ let beta_est = v_x / v_bs
 let i_core_ua = i_core * 1e6
 let i_supply_ua = -i_all * 1e6
 print v_x v_bs beta_est i_core_ua i_supply_ua dac_start_us
+
+* RATIO ERRORS IN V_X / V_BS
+* V_X follows ib_dac times the array-to-input ratio (257/25), and V_BS the square root of
+* ib_core. Only the spread over the mismatch samples is judged, so the 10 uA design value
+* stands in for the nominal current.
+meas tran i_dac avg i(vsd) from=5.5u to=5.95u
+meas tran i_string avg i(vgd) from=5.5u to=5.95u
+let dac_ratio_err_pct = 100 * (i_string / i_dac / (257 / 25) - 1)
+let ref_ratio_err_pct = 100 * (i_dac / sqrt(i_core * 10e-6) - 1)
+let path_ratio_err_pct = dac_ratio_err_pct + ref_ratio_err_pct
+print dac_ratio_err_pct ref_ratio_err_pct path_ratio_err_pct
 .endc
 .end

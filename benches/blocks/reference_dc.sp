@@ -38,10 +38,11 @@ tran 1n 8u
 let idac = i(vsd)
 let icore = i(vsc)
 let icopy = i(vsk)
+meas tran i_core_peak max icore from=1u to=2u
 meas tran i_dac avg idac from=7u to=8u
 meas tran i_core avg icore from=7u to=8u
 meas tran i_copy avg icopy from=7u to=8u
-meas tran i_peak max icore from=1u to=2u
+meas tran i_peak max idac from=1u to=2u
 meas tran ton when v(en)=0.9 rise=1
 let errc = abs(icore - i_core) - 0.01 * i_core
 meas tran tcore when errc=0 fall=last
@@ -50,13 +51,14 @@ meas tran tcopy when errk=0 fall=last
 meas tran tboost when v(xdut.boost)=0.9 fall=1
 let i_dac_ua = i_dac * 1e6
 let i_core_ua = i_core * 1e6
-let boost_ratio = i_peak / i_core
+let boost_ratio = i_peak / i_dac
+let core_peak_ratio = i_core_peak / i_core
 let ref_start_us = (tcore - ton) * 1e6
 let line_start_us = (tcopy - ton) * 1e6
 let boost_ns = (tboost - ton) * 1e9
 let ienable = -i(vdd)
 meas tran i_ref avg ienable from=7u to=8u
 let i_ref_ua = i_ref * 1e6
-print i_dac_ua i_core_ua boost_ratio boost_ns ref_start_us line_start_us i_ref_ua
+print i_dac_ua i_core_ua boost_ratio core_peak_ratio boost_ns ref_start_us line_start_us i_ref_ua
 .endc
 .end

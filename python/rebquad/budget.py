@@ -14,6 +14,21 @@ WEIGHTS = {
 }
 
 
+# String ratio errors, per sigma, by hand: the kit's res_generic_nd has no mismatch
+# in its model. A unit of the string is taken at about 0.12% per sigma (0.11% from its
+# body at an assumed 1% um, 0.03% from four 15 ohm contacts a end at 20% spread).
+# R_tri against the reference's R (one unit against nine) enters V_X / V_BS one to one.
+STRING_UNIT_SIGMA_PCT = 0.12
+STRING_R_TRI_OVER_R_SIGMA_PCT = STRING_UNIT_SIGMA_PCT * (1.0 + 1.0 / 9.0) ** 0.5
+
+
+def combined_sigma(*parts):
+    """Root sum of squares of independent sigmas."""
+    if any(part < 0.0 for part in parts):
+        raise ValueError("a sigma can't be negative")
+    return sum(part * part for part in parts) ** 0.5
+
+
 def spur_fraction(sfdr_dbc):
     return 10.0 ** (-sfdr_dbc / 20.0)
 
@@ -37,6 +52,8 @@ def main():
         print(f"\n{label}: {target:.0f} dBc leaves {remaining * 1e3:.2f}e-3 after the fit")
         for name, allowance in split.items():
             print(f"  {name:40s} {allowance * 1e3:5.2f}e-3  ({-20 * math.log10(allowance):.1f} dBc alone)")
+    print(f"\nstring R_tri / R by hand: {STRING_R_TRI_OVER_R_SIGMA_PCT:.3f}% per sigma, added to the")
+    print("simulated reference and DAC share of V_X / V_BS by root sum of squares")
     return 0
 
 
