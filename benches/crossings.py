@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-CONFIG = "benches/crossings.toml"
+CONFIG = "benches/design.toml"
 CORNERS = ["ss_cold_1v98", "ff_hot_1v62", "ss_cold_low_rc", "ff_hot_high_rc"]
 BENCHES = ["reference_dc", "dac_step", "shaper_dc", "combiner_tran", "stability", "ramp", "whole"]
 CONDITIONS = {
