@@ -2,10 +2,11 @@ PYTHON ?= python3
 BUILD  := build
 LOGIC  := $(BUILD)/logic
 CONFIG := signoff/rebquad.toml
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup logic test budget whole off signoff layout clean
+.PHONY: all setup logic test budget whole off signoff layout pictures crossings clean
 
-all: logic
+all: logic layout
 
 # CO-SIMULATION LIBRARY
 # vlnggen names the library after the first .v source and must run in its output folder.
@@ -31,7 +32,7 @@ budget:
 	PYTHONPATH=python $(PYTHON) -m rebquad.budget
 
 # MAIN JOB
-whole: logic
+whole: logic layout
 	signoff sim $(CONFIG) whole --corner tt --samples 0
 	$(PYTHON) benches/plot_spectrum.py build/signoff/rebquad.sim.whole/spec/whole/tt $(BUILD)/whole_spectrum.png
 
@@ -42,14 +43,21 @@ off:
 crossings: logic
 	$(PYTHON) benches/crossings.py
 
-signoff: logic
+signoff: logic layout
 	signoff run $(CONFIG)
+	signoff run signoff/rebquad_core.toml
 
 # LAYOUT
 layout:
 	mkdir -p $(BUILD)/layout && cd $(BUILD)/layout && magic -dnull -noconsole \
 	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/rebquad_core.tcl \
 	    < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
+	for cell in rebquad_sine rebquad_cosine rebquad_combiner; do \
+	    test -s $(BUILD)/layout/$$cell.gds || { echo "layout: $$cell.gds was not written"; exit 1; }; \
+	done
+
+pictures: layout
+	klayout -zz -r layout/picture.py
 
 clean:
 	rm -rf $(BUILD)
