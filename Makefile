@@ -3,10 +3,11 @@ BUILD  := build
 LOGIC  := $(BUILD)/logic
 CONFIG := signoff/rebquad.toml
 PDK_ROOT ?= /opt/pdk
+CORE   := rebquad_sine rebquad_cosine rebquad_combiner
 
-.PHONY: all setup logic test budget whole off signoff layout pictures crossings clean
+.PHONY: all setup logic test budget whole off signoff layout extract pictures crossings clean
 
-all: logic layout
+all: logic extract
 
 # CO-SIMULATION LIBRARY
 # vlnggen names the library after the first .v source and must run in its output folder.
@@ -32,7 +33,7 @@ budget:
 	PYTHONPATH=python $(PYTHON) -m rebquad.budget
 
 # MAIN JOB
-whole: logic layout
+whole: logic extract
 	signoff sim $(CONFIG) whole --corner tt --samples 0
 	$(PYTHON) benches/plot_spectrum.py build/signoff/rebquad.sim.whole/spec/whole/tt $(BUILD)/whole_spectrum.png
 
@@ -43,7 +44,7 @@ off:
 crossings: logic
 	$(PYTHON) benches/crossings.py
 
-signoff: logic layout
+signoff: logic extract
 	signoff run $(CONFIG)
 	signoff run signoff/rebquad_core.toml
 
@@ -52,8 +53,18 @@ layout:
 	mkdir -p $(BUILD)/layout && cd $(BUILD)/layout && magic -dnull -noconsole \
 	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/rebquad_core.tcl \
 	    < /dev/null > magic.log 2>&1 || (cat magic.log; exit 1)
-	for cell in rebquad_sine rebquad_cosine rebquad_combiner; do \
+	for cell in $(CORE); do \
 	    test -s $(BUILD)/layout/$$cell.gds || { echo "layout: $$cell.gds was not written"; exit 1; }; \
+	done
+
+# EXTRACTED CORE
+# signoff's extraction gives every finger as a device of its own; the whole-circuit
+# runs simulate the same netlist with parallel fingers merged, as the schematic has them.
+extract: layout
+	signoff extract signoff/rebquad_core.toml $(CORE)
+	for cell in $(CORE); do \
+	    PYTHONPATH=python $(PYTHON) -m rebquad.fingers build/extracted/$$cell.spice \
+	        $(BUILD)/layout/$$cell.extracted.spice || exit 1; \
 	done
 
 pictures: layout
