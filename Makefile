@@ -61,7 +61,7 @@ layout:
 # signoff's extraction gives every finger as a device of its own; the whole-circuit
 # runs simulate the same netlist with parallel fingers merged, as the schematic has them.
 extract: layout
-	signoff extract signoff/rebquad_core.toml $(CORE)
+	signoff extract layout/extract.toml $(CORE)
 	for cell in $(CORE); do \
 	    PYTHONPATH=python $(PYTHON) -m rebquad.fingers build/extracted/$$cell.spice \
 	        $(BUILD)/layout/$$cell.extracted.spice || exit 1; \

@@ -11,7 +11,7 @@ from pathlib import Path
 
 CONFIG = "benches/design.toml"
 CORNERS = ["ss_cold_1v98", "ff_hot_1v62", "ss_cold_low_rc", "ff_hot_high_rc"]
-BENCHES = ["reference_dc", "dac_step", "shaper_dc", "combiner_tran", "stability", "ramp", "whole"]
+BENCHES = ["reference_dc", "dac_step", "shaper_headroom", "combiner_tran", "stability", "ramp", "whole"]
 CONDITIONS = {
     "ss_cold_1v98": "ss, 1.98 V, -40 C, high R and C",
     "ff_hot_1v62": "ff, 1.62 V, 85 C, low R and C",
