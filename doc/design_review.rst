@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had the
 requirements and the plan alone. Each finding below was shown with a failing
 case, and the plan now carries its fix. Later cases, found on a second reading
-of the plan, follow in the second table.
+of the plan, follow in the second table. The third table holds the review of
+the first cut of the circuits, worked from its netlists and its sign-off run,
+and the fourth the review of the changed dual shaper, made with the
+requirements and the changed plan alone.
 
 Findings on the plan
 --------------------
@@ -131,3 +134,165 @@ Cases from the second reading
        the cosine at tt (shaper_step). The source-node pole is part of the
        settling budget.
      - sine_sfdr_typical and sine_sfdr rows; shaper_step bench.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The cosine outputs summed to about 60 uA and moved with the code, the
+       sine pair's to its 30.6 uA tail. The mid-interval common mode stepped by
+       155 mV at every swap (whole bench, tt), and each shaper drain dumped its
+       charge into the other load, leaving about 1% of the peak at the next
+       sample.
+     - High
+     - Each square device has a copy whose current a 20/2 NMOS mirror pulls out
+       of c_p, and the bank puts gamma I0 + 4 I_r into c_p, so the cosine sum
+       is constant. The sine outputs get 9 bank units each to match it.
+     - cm_step row (whole.cm_step_mv at most 10 mV, every corner).
+   * - 2
+     - Mismatch near twice the plan's 2.45e-3 per sigma: the V_X / V_BS path
+       (DAC mirror, reference pair and mirrors, bank diode) near 1.3% per
+       sigma, the tail against gamma I0 at 0.63%, a 222 um^2 sine pair, and the
+       squarer's replica-to-square offset.
+     - High
+     - DAC units 1/8, reference mirrors 12/12, a 368 um^2 sine pair. The
+       reference and DAC share stays at 0.42% per sigma, because larger square-
+       law devices slowed the wake past 2 us. The squarer devices stay near 20
+       um^2, because larger ones slow the source pole. Both are listed as
+       missed.
+     - bias_ratio rows (dac_gain_mismatch, reference_gain_mismatch,
+       bias_path_mismatch); shaper_dc sigma rows; sine_sfdr_mismatch.
+   * - 3
+     - delta was 1.028 at slow_cold and 1.102 at fast_hot against 1.0608, and
+       square B was in moderate inversion at code 127.
+     - High
+     - Squarer resized (5.14/4, I_r of 5 units) with delta centred between the
+       corners. The drift is reduced but not closed, and square B keeps about
+       0.06 V of overdrive at slow_cold. Listed as missed with the attempts in
+       the design notes.
+     - shaper_alpha_gamma, shaper_beta, shaper_delta and shaper_phi rows at
+       every corner; shaper_headroom bench in the crossing runs.
+   * - 4
+     - The block benches biased the shapers from a stand-in loop and drove the
+       string from behavioural sources, so every corner drift came from the
+       stand-in.
+     - Medium
+     - shaper_dc, shaper_step and stability instantiate rebquad_reference and
+       rebquad_dac, with d[6:0] through 100 ohm and kit buffers.
+     - The benches themselves.
+   * - 5
+     - The start-up leg was armed only by an en edge. With en high while avdd
+       ramps at slow_cold, the loop rested at zero current (the ramp bench
+       reads 1000, its value for no start).
+     - High
+     - An always-on 0.3 uA pull-down on the sense node that the loop's copy
+       overpowers, clamped to avss while en is low.
+     - reference_start_ramp row (ramp bench, ramp and a dip to 0.6 V).
+   * - 6
+     - Follower loops at 32.4 degrees at fast_hot, and a cosine step residue of
+       6e-3 at slow_cold.
+     - High
+     - Miller capacitor of about 85 fF from each follower drain to its source,
+       feeds of 70 and 40 units. The stability bench opens each loop in turn
+       with the other closed. The step residue is still near 2e-3 to 3e-3 of
+       I0, most of it from the triangle's settling; listed as missed.
+     - loop_stability row; shaper_step_residue row; dropped_miller_cap fault.
+   * - 7
+     - R_phi was 58 ohm of diffusion 0.98 um long, dominated by contacts the
+       model leaves out (phi about 14% high).
+     - Medium
+     - R_phi is 41 whole string units in parallel. The string's ratio errors
+       are a hand estimate in the budget (R_tri against R, 0.13% per sigma).
+     - make budget; dac_step prints phi_ratio.
+   * - 8
+     - During the timed boost tri reached 1.4 V and the outputs 2.5 times the
+       final peak for about 0.5 us after en.
+     - Medium
+     - No boost on ib_core, the ib_dac boost cut to about three times for about
+       0.3 us, pb and ib_dac clamped to vs.
+     - wake_overshoot row (whole.wake_peak_ratio at most 1.2, every corner).
+   * - 9
+     - i_cos lines crossed cells with no wire estimate and one floated while en
+       was low; stale comments; an absolute kit path in a bench; a next-stage
+       pair with no tail headroom at slow_cold; repeated comments and drivers.
+     - Low
+     - Wire estimates on i_cos1 to i_cos3, every line clamped, comments
+       corrected, $PDK_ROOT in combiner_tran, an lvt next-stage pair, one
+       driver subcircuit in the DAC and one comment over each group.
+     - off row (current_off); netlists.
+
+Review of the changed dual shaper
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - alpha : gamma from the plan's unit counts: gamma I0 = K - 4 I_r = 48
+       units against 56 units needed for a 51-unit tail, 25.5 dBc.
+     - High (on the plan's text)
+     - No change to the circuit. The unit count leaves out the lvt pair's
+       measured amplitude shortfall against the square law (about 10%, in the
+       design notes), and the simulated alpha / gamma is within 0.4% at tt.
+     - shaper_alpha_gamma row at every corner.
+   * - 2
+     - The squares drain into c_n near 0.1 V and their copies into the NMOS
+       diode near 0.6 V, so channel-length modulation makes the copy 4% short
+       at code 127 (cosine alone 53.5, 50.8 and 46.9 dBc at tt, slow_cold and
+       fast_hot).
+     - High
+     - Not fixed. Cascoding squares and copies to one drain level is the
+       proposed fix; it needs headroom that slow_cold does not leave with the
+       present feeds. Listed.
+     - sine_sfdr row at every corner; core_static_sfdr row.
+   * - 3
+     - delta does not track (-5% and +4% in the plan), which alone gives 42.6
+       dBc and with the rest of the budget 38.5 dBc at slow_cold.
+     - High
+     - Not fixed; see case 3 of the first-cut review. Building the squarers
+       from the sine pair's unit cell at the same density is the proposed fix.
+     - shaper_delta row; sine_sfdr row.
+   * - 4
+     - Squarer and copy devices of 19.6 um^2 and an NMOS mirror at gm/I near
+       19/V give 1.9e-3 per sigma for the cosine; with the sine pair and the
+       V_X / V_BS path the worst of 30 is near 36.8 dBc.
+     - High
+     - Not fixed. Larger squarers slow the follower's source pole. Listed as
+       missed.
+     - sine_sfdr_mismatch row; shaper_dc sigma rows.
+   * - 5
+     - Square B's overdrive at code 127 is near 0.05 V by the plan's own
+       ratios, not 0.107 V.
+     - Medium
+     - The simulated minimum is 0.10 V at tt and 0.06 V at slow_cold
+       (shaper_headroom). Raising I_r to 8 units costs about 50 uW and widens
+       the delta drift.
+     - shaper_headroom bench in the crossing runs.
+   * - 6
+     - A sine step residue up to 3e-3 of I0 at 31 ns, from the triangle's
+       settling, is about 0.7e-3 of spur against 0.4e-3.
+     - Medium
+     - Not fixed yet. A MIM bypass on ref_s is the proposed fix; ref_c already
+       has 3.3 pF.
+     - shaper_step_residue row.
+   * - 7
+     - Feed A's headroom binds at fast_hot with 1.62 V, not at slow_cold, and
+       follower B's drain must stay below about 0.63 V at fast_hot.
+     - Low
+     - Added to the crossing runs (ff, 85 C, 1.62 V).
+     - make crossings (doc/crossings.md).

@@ -753,10 +753,11 @@ proc cosine {} {
         [list xshunt_a $nlvt 10 0.5 drain_a i_cos2 avss] \
         [list xshunt_b $nlvt 10 0.5 drain_b i_cos3 avss]]
 
-    # replica, square and copy of each follower interleaved in the follower's own well
-    set follower_a [unit_devices xfollower_a_ $lvt [expr {5.14/2}] 4 {r s c c s r} \
+    # replica, square and copy of each follower side by side in the follower's own well, each one
+    # finger as in the schematic, because two fingers of half the width moved delta by -2.4%
+    set follower_a [unit_devices xfollower_a_ $lvt 5.14 4 {r s c} \
         {r {tri drain_a i_cos2} s {ref_c c_n i_cos2} c {ref_c copy i_cos2}} {i_cos2 i_cos2 i_cos2}]
-    set follower_b [unit_devices xfollower_b_ $lvt [expr {5.14/2}] 4 {r s c c s r} \
+    set follower_b [unit_devices xfollower_b_ $lvt 5.14 4 {r s c} \
         {r {ref_c drain_b i_cos3} s {tri c_n i_cos3} c {tri copy i_cos3}} {i_cos3 i_cos3 i_cos3}]
 
     set y [stack_rows 0.0 [list \

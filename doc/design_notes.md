@@ -12,15 +12,15 @@ With every bank gate clamped to avdd, the several hundred um of lvt width in the
 
 ## Cosine follower loop unstable with light compensation
 
-With 0.2 pF on each follower drain, the flipped-voltage-follower loops of the cosine shaper had a negative phase margin. A 1.2 pF MIM capacitor on each drain sets the dominant pole there, and the worst phase margin is now 32 degrees at fast_hot (cosine_loop). The slower loop leaves a cosine step residue of 6e-3 at slow_cold, which is still open.
+With 0.2 pF on each follower drain, the flipped-voltage-follower loops of the cosine shaper had a negative phase margin. A 1.2 pF MIM capacitor on each drain gave 32 degrees at fast_hot, and the slower loop left a cosine step residue of 6e-3 at slow_cold. A capacitor to avss slow enough for 45 degrees left a residue of 3% at 31 ns (0.8 pF), and 0.25 pF gave only 8 degrees, because the source pole of the L = 4 um squarer devices sits near 30 MHz. Each follower now has a Miller capacitor of about 85 fF from its drain to its source, which splits the poles, and the feeds carry 70 and 40 units to keep the shunt's gm up. A series resistor for a zero was unstable in transient.
+
+## Loops opened together
+
+The first stability bench opened both follower loops at once. That hid their coupling through the shared sink line and read 57 degrees where one loop opened with the other closed reads 8 degrees. The stability bench now opens each loop in turn.
 
 ## Sine amplitude below the square-law estimate
 
 The lvt pair sized for beta = 1.2204 gave about 10% less sine amplitude than alpha times its tail predicts, so the octant boundaries did not meet. The tail is 49 bank units against 48 for gamma I0, fitted at tt (shaper_dc), which brings the alpha to gamma error to 0.07%. Because this is a fit at one corner, the ratio moves by -0.8% at slow_cold and +0.5% at fast_hot.
-
-## Cosine curvature does not track over corners
-
-delta fitted to the cosine segment is 1.068 at tt, 1.028 at slow_cold and 1.102 at fast_hot (shaper_dc, bench square-law reference). The bank sets the cosine constant exactly, but the curvature comes from the squarer devices, whose law departs from the square law differently from the reference's devices at each corner. This is open, and it is the likely cause of SFDR loss at the corners. A fix is to derive the cosine constant from the same squarer devices at a fixed tap of the string.
 
 ## Whole-circuit run too slow with a unit per instance
 
@@ -58,3 +58,37 @@ V_X / V_BS sets beta and delta, and it follows ib_dac times the DAC's array-to-i
 ## R_phi from contacts
 
 The first-cut R_phi was 58 ohm of n+ diffusion 0.98 um long. Its contacts and ends, which the kit's model leaves out, add about 8 ohm, so phi was about 14% high (near 6e-4 of spur). R_phi is now 41 whole string units in parallel, R_tri / 41, so contacts and ends scale out of every ratio of the string.
+
+## Output common mode stepped at every octant swap
+
+The first cosine shaper's outputs summed to about 60 uA and moved with the code, while the sine pair summed to its 30.6 uA tail. The mid-interval common mode of each output pair stepped by 155 mV at every swap (whole bench, tt, cm_step_mv), and each shaper drain dumped its charge into the other load at the handover. A first fix routed each follower's shunt current into c_p as the complement of the square current. c_p then followed the loop rather than the square device, and the step residue was 3% with 43.4 dBc at tt. Each square device now has an identical copy on the same source and gate, whose current a 20/2 NMOS mirror pulls out of c_p, and the bank puts gamma I0 + 4 I_r straight into c_p. The sine outputs get 9 bank units each, so both shapers carry the same constant sum. A 40/4 mirror left 1.4% of the step at 31 ns, so the mirror is 20/2.
+
+## Uncascoded feeds and narrow cascodes
+
+With an uncascoded feed, the Vsd of follower A's feed followed tri, its current moved by 1.1% over the codes and phi shifted by +0.008. Every bank output is now cascoded, with the cascode drop cut from 25 to 14.3 kohm. Narrow feed cascodes pushed their units into triode, with 13% less current a unit and a 7.5 uA gap between the two sums, so every unit has its own 4/1 cascode.
+
+## Sine fit read the pair offset as beta
+
+Without an input offset in the sine fit, the pair's 0.8 mV offset read as a beta sigma of 3.2% over the mismatch run. The fit now includes the offset.
+
+## Cosine curvature does not track over corners
+
+In the first cut delta was 1.068 at tt, 1.028 at slow_cold and 1.102 at fast_hot against the bench's stand-in reference. With the real reference and DAC and the reworked squarer, the delta error is -2.9% at slow_cold, +1.9% at tt and +5.7% at fast_hot against the fit (shaper_dc, schematic, all 128 codes). The squarers' curvature over V_X^2 / I0 follows their own current density, which departs from the reference's square-law devices differently at each corner. A lower density tracks better but puts square B below 0.1 V of overdrive at code 127 at slow_cold. The attempts, each on shaper_dc and the whole bench:
+
+- squarer L of 4, 6, 8 and 12 um: drift of -5.7% and +5.7% at best
+- I_r from 3 to 8 units: 7 units give 0.108 V on square B at slow_cold, but the static SFDR at fast_hot fell from 42.7 to 38.9 dBc
+- followers A and B of different widths: phi moved from -0.03 to -0.076
+- an NMOS-diode level shift: gamma drifted by 4%
+- centring delta by the squarer width: 4.91 um gave 39.9 and 47.3 dBc at slow_cold and fast_hot, 5.06 um gave 41.6 and 43.9, and 5.14 um gives 42.6 and 42.7 (whole bench, schematic)
+
+## Extracted core too slow to simulate
+
+signoff's extraction gives every finger as a device of its own, and the sine cell's bias bank came out as 596 transistors. One whole run at tt with that netlist took 10.3 CPU minutes, against 3.0 with the parallel fingers merged into multi-finger devices (`make extract`, python/rebquad/fingers.py), and both gave 48.08 dBc. The whole-circuit runs use the merged netlist, which holds every capacitor of the extraction.
+
+## DC sweeps through the DAC's logic converge slowly
+
+A DC sweep over the 128 codes with the real DAC needs gmin stepping at most code changes, about 1 s a point, because the DAC's switch drivers flip between points. The core's static transfer is therefore read from a transient that holds each state for 125 ns (core_static), and shaper_dc fits 16 codes (7 to 127 in steps of 8) rather than all 128. The coarser fit moves alpha/gamma by +0.15% and beta by -0.16% against the full sweep at tt.
+
+## Squarer fingers moved delta
+
+The first drawing split each replica, square and copy device into two fingers of half the width, interleaved as r s c c s r. The kit's model gives a narrower finger a different threshold and mobility, so the extracted delta sat 2.4% below the schematic's at every corner (-6.6% at slow_cold, shaper_dc, extracted), and the whole circuit gave 38.9 dBc at slow_cold against 42.6 on the schematic. Each device is now one finger of 5.14 um, as in the schematic, placed r s c in the follower's own well, and the extracted delta matches the schematic's within 0.1%.
