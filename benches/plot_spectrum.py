@@ -43,7 +43,9 @@ def main(folder, output):
     spectrum.set_xlabel("frequency (MHz), DC to fclk/2")
     spectrum.set_ylabel("dBc")
     spectrum.grid(alpha=0.3)
-    figure.suptitle(f"Whole circuit, schematic, {folder.name}: sine spectrum of {count} mid-interval samples")
+    cells = folder / "cells.spice"
+    netlist = "extracted core" if cells.is_file() and "extracted by" in cells.read_text() else "schematic"
+    figure.suptitle(f"Whole circuit, {netlist}, {folder.name}: sine spectrum of {count} mid-interval samples")
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=110)

@@ -1,6 +1,6 @@
 # rebquad
 
-rebquad is a quadrature sine and cosine excitation source for an impedance-sensing front end on SKY130 (1.8 V devices, 1.62 to 1.98 V, -40 to 85 C, 16 MHz clock). It is a ROM-less direct digital synthesizer. A phase accumulator and an octant decoder fold the phase into [0, pi/4], a 7-bit current-steering DAC draws that folded phase as a voltage triangle on a resistor string, a PMOS differential-pair sine shaper and a PMOS squarer cosine shaper turn the triangle into the first octant of sine and cosine, and an NMOS current-switch combiner routes the four shaper currents to res_high_po loads with the right sign for each octant. Every bias current comes from one square-law reference whose resistor is of the string's type, so the ratio of triangle span to shaper overdrive rests on resistor and device ratios alone, free of mu_p, Cox and Vth. The IP sleeps between bursts and wakes on en.
+rebquad is a quadrature sine and cosine excitation source for an impedance-sensing front end on SKY130 (1.8 V devices, 1.62 to 1.98 V, -40 to 85 C, 16 MHz clock). It is a ROM-less direct digital synthesizer. A phase accumulator and an octant decoder fold the phase into [0, pi/4], a 7-bit current-steering DAC draws that folded phase as a voltage triangle on a resistor string, a PMOS differential-pair sine shaper and a PMOS squarer cosine shaper turn the triangle into the first octant of sine and cosine, and an NMOS current-switch combiner routes the four shaper currents to res_high_po loads with the right sign for each octant. Every bias current comes from one square-law reference whose resistor is of the string's type, so the ratio of triangle span to shaper overdrive rests on resistor and device ratios alone, free of mu_p, Cox and Vth. Both shapers present the same constant sum current, so a swap at an octant boundary moves no output node. The IP sleeps between bursts and wakes on en.
 
 ```
 clk, rst_n, en, tw[23:0]
@@ -8,37 +8,47 @@ clk, rst_n, en, tw[23:0]
  [logic: accumulator, octant decoder] --d[6:0]--> [DAC + resistor string] --tri, ref_s, ref_c--+
         |  sel, neg_sin, neg_cos                        ^ ib_dac                              |
         |                                               |                  +-----------------+------------+
-        |                                      [reference] --ib_core--> [sine shaper + bias bank] --i_cos--> [cosine shaper]
-        |                                                                   s_p s_n                         c_p c_n
+        |                                      [reference] --ib_core--> [sine shaper + bias bank] --i_cos1..3--> [cosine shaper]
+        |                                                                   s_p s_n  c_p (bank constant)      c_p c_n
         +------------------------------------------------------------> [octant combiner + res_high_po loads]
                                                                           sin_p sin_n cos_p cos_n --> next stage
 ```
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/rebquad.toml` on the schematic (hand-written netlists with junction areas and estimated wire loads, no layout drawn yet), at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. The same run leaves spec/table.md under build/signoff/rebquad/.
+The extracted column comes from one run of `signoff run signoff/rebquad.toml` with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners; the mismatch run was not repeated on the schematic. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Schematic (worst, where) | Extracted core (worst, where) | Status |
 |---|---|---|---|---|
-| Sine SFDR at fclk/64, typical | at least 45 dBc | 49.4 dBc | tt | met, schematic |
-| Sine SFDR, every corner | at least 40 dBc | 42.3 dBc | fast_hot | met, schematic (extracted core not drawn) |
-| Sine SFDR over the mismatch run | at least 38 dBc | 39.9 dBc | tt sample 24 | met, schematic |
-| Sine SFDR after extraction (stretch) | at least 50 dBc | 49.4 dBc | tt | missed, schematic |
-| Quadrature phase error, mismatch run | within 1.5 deg | -0.004 deg | tt sample 30 | met, schematic |
-| Cosine to sine amplitude, mismatch run | within 2% | 0.26% | tt sample 30 | met, schematic |
-| Sine peak over its typical value | 0.6 to 1.5 | 0.80 (1.12 at fast_hot) | slow_cold | met, schematic |
-| Peak compression at 1.62 V, slow and cold | at most 1% | -0.82% | slow_cold | met, schematic |
-| Output peaks from 3 us after enable | within 1% | 0.0005% | slow_cold | met, schematic |
-| Reference start, enable to 1% of V(ref_c) | at most 2 us | 1.38 us | tt | met, schematic |
-| Analog power, enabled | at most 600 uW | 569 uW | tt | met, schematic |
-| Analog current, powered down | at most 1 uA | 71 nA | fast_hot | met, schematic |
-| DAC INL over all 128 codes (own row) | at most 0.25 LSB | 0.003 LSB | tt | met, schematic |
-| Cosine follower phase margins (own rows) | at least 45 deg | 32.4 deg | fast_hot | missed, schematic |
+| Sine SFDR at fclk/64, typical | at least 45 dBc | 49.1 dBc | 49.0 dBc | met |
+| Sine SFDR, every corner | at least 40 dBc | 42.7 dBc, slow_cold and fast_hot | 42.1 dBc, fast_hot (43.5 at slow_cold) | met |
+| Sine SFDR over the mismatch run | at least 38 dBc | not run | 41.3 dBc, sample 6 | met |
+| Sine SFDR after extraction (stretch) | at least 50 dBc | | 49.0 dBc, tt | missed (stretch) |
+| Quadrature phase error, mismatch run | within 1.5 deg | not run | 0.0072 deg, sample 5 | met |
+| Cosine to sine amplitude, mismatch run | within 2% | not run | -0.30%, sample 25 | met |
+| Sine peak over its typical value | 0.6 to 1.5 | 0.808 slow_cold, 1.119 fast_hot | 0.805 slow_cold, 1.122 fast_hot | met |
+| Peak compression at 1.62 V, slow and cold | at most 1% | -2.08% | -2.19% | met |
+| Output peaks from 3 us after enable | within 1% | 0.006% | 0.018%, slow_cold | met |
+| Reference start, enable to 1% of V(ref_c) | at most 2 us | 1.63 us, slow_cold | 1.81 us, slow_cold | met |
+| Reference start while avdd ramps, en high | at most 2 us | | 0.81 us, slow_cold (ramp bench) | met |
+| Loop stability, each follower loop in turn | at least 45 deg | | 53.3 deg, fast_hot | met |
+| Analog power, enabled | at most 600 uW | 545.3 uW | 545.6 uW, tt | met |
+| Analog current, powered down | at most 1 uA | | 83 nA, fast_hot (off bench) | met |
+| Output common-mode step (own row) | at most 10 mV | 5.0 mV, fast_hot | 4.9 mV, fast_hot | met |
+| Wake overshoot (own row) | at most 1.2 | 1.243, slow_cold | 1.225, slow_cold | missed |
+| DAC INL over all 128 codes (own row) | at most 0.25 LSB | | 0.0009 LSB, tt | met |
+| Shaper parameters at the corners (own rows) | alpha/gamma 0.3%, beta and delta 1%, phi 0.003 | | alpha/gamma -1.75% slow_cold, delta +5.7% fast_hot, phi -0.0051 fast_hot; beta -0.65% met | missed |
+| Shaper mismatch, one sigma (own rows) | alpha/gamma 0.25%, beta and delta 0.4% | | 0.78%, 0.84%, 1.11% | missed |
+| Step residue at 31 ns (own row) | at most 1e-3 of I0 | | 2.2e-3, tt | missed |
+| Reference and DAC mismatch, one sigma (own rows) | 0.25%, 0.25%, 0.35% | 0.245%, 0.33%, 0.42% (bias_ratio) | | DAC met, the others missed |
+| Core static transfer SFDR (core configuration) | at least 48.1 dBc | | 52.2 tt, 44.9 slow_cold, 42.3 fast_hot | missed at the corners |
 | Model agreement, model THD, logic bench, flow | | | | not built |
 
-![Whole circuit at tt, schematic](doc/whole_spectrum_tt.png)
+The core configuration (`signoff run signoff/rebquad_core.toml`) finds no DRC violation in the three drawn cells, matches each layout to its schematic (sine 26 devices and 12 ports, cosine 23 and 10, combiner 86 and 14), and extracts 6.7 pF of wiring in the sine cell, 0.31 pF in the cosine and 0.39 pF in the combiner. The cells measure 50192, 8510 and 7218 um^2. Its layout fault (a missing via in the combiner's gate cells) is caught by LVS, and the main configuration's circuit fault (the cosine follower without its Miller capacitor) is caught by loop_stability at -54 deg.
 
-The plot above was made by benches/plot_spectrum.py from the tt run of that sign-off. The typical differential sine peak is 248.6 mV (whole bench, tt, schematic), the value that peak_ratio divides by. The time constant of tri against ref_s is 2.3 ns at tt and 2.2 ns at fast_hot (whole bench). The dual-shaper fit gives 68.95 dBc with continuous phase and 67.90 dBc at fclk/64 with the 7-bit fold (`make budget`, from the fitted parameters in the thesis on direct digital frequency synthesis with triangular to sine shapers, section 3.3.1).
+![Whole circuit at tt, extracted core](doc/whole_spectrum_tt.png)
+
+The plot above was made by benches/plot_spectrum.py from the tt run of that sign-off. The typical differential sine peak is 252.4 mV (whole bench, tt, extracted core), the value that peak_ratio divides by; the sign-off run above still divided by the first cut's 248.6 mV, so the ratios in the table are the sine peaks (extracted 203.2, 252.4 and 283.2 mV, schematic 203.8, 252.4 and 282.5 mV at slow_cold, tt and fast_hot) over 252.4 mV. The time constant of tri against ref_s is 3.4 ns at tt (whole bench, schematic). The dual-shaper fit gives 68.95 dBc with continuous phase and 67.90 dBc at fclk/64 with the 7-bit fold (`make budget`, from the fitted parameters in the thesis on direct digital frequency synthesis with triangular to sine shapers, section 3.3.1).
 
 Spur margin left after the fit, split in the ratio of the first estimates (`make budget`):
 
@@ -48,15 +58,17 @@ Spur margin left after the fit, split in the ratio of the first estimates (`make
 | Shaper square-law error and mismatch | 3.95e-3 | 9.22e-3 |
 | Switch glitch and triangle settling | 0.56e-3 | 1.32e-3 |
 
+The kit's res_generic_nd has no mismatch in its model, so the string's ratios are a hand estimate: about 0.13% per sigma for R_tri against the reference's R (`make budget`), which adds to the simulated 0.42% of the reference and DAC.
+
 ## Set-up and use
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, GNU make and a C++ compiler, Python 3 with pip, the SKY130 kit (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; while rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+The project needs ngspice 45 with XSPICE d_cosim, Verilator, Magic, KLayout (for the layout pictures only), GNU make and a C++ compiler, Python 3 with pip, the SKY130 kit (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification and extracts the drawn core. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; while rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 Set-up, on a fresh machine:
 
 ```
 make setup      # Python packages (numpy, pytest, matplotlib)
-make logic      # builds the logic's d_cosim library with Verilator
+make            # the logic's d_cosim library (Verilator), the core's GDS (Magic) and its extracted netlist
 ```
 
 Main job, the whole circuit at typical with its spectrum (figures on the terminal, spectrum in `build/whole_spectrum.png`):
@@ -65,25 +77,29 @@ Main job, the whole circuit at typical with its spectrum (figures on the termina
 make whole
 ```
 
-Tests (the measurement code, the dual-shaper fit and the reading of the bench records), as `.ci/run` calls them:
+Tests (the measurement code, the dual-shaper fit, the finger merge and the reading of the bench records), as `.ci/run` calls them:
 
 ```
 make test
 ```
 
-`make budget` prints the dual-shaper fit and the split of the remaining spur margin. `.ci/run` builds everything from source, runs the tests and `signoff run signoff/rebquad.toml`, and prints `signoff/pending`.
+Other targets: `make budget` prints the dual-shaper fit, the split of the remaining spur margin and the hand estimate of the string's ratio errors; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make pictures` redraws the layout pictures; `make signoff` runs both configurations. `.ci/run` builds everything from source, runs the tests, runs `signoff run` on signoff/rebquad.toml (every row of the specification, kind models, with the drawn core simulated from its extracted netlist) and signoff/rebquad_core.toml (the drawn core alone, kind analog: DRC, LVS, extraction and its static transfer), and prints `signoff/pending`.
 
 ## Blocks
 
 | Cell | File | Function |
 |---|---|---|
-| rebquad_reference | spice/rebquad_reference.spice | Self-biased pfet_01v8_lvt square-law reference (K = 4, R of res_generic_nd), start-up leg, timed wake boost; sinks ib_dac and ib_core (10 uA each at tt) |
-| rebquad_dac | spice/rebquad_dac.spice | 7-bit binary lvt current-steering array with half-LSB cells, make-before-break switch drivers, string tri, R_tri, ref_s, R_phi, ref_c, R_bot |
-| rebquad_sine | spice/rebquad_sine.spice | lvt differential pair (tri against ref_s) and the core's cascoded bias bank, which also feeds the cosine shaper through i_cos0 to i_cos3 |
-| rebquad_cosine | spice/rebquad_cosine.spice | Squarer of two flipped-voltage-follower replicas, (V_r + w)^2 + (V_r - w)^2, so Vth and the linear term cancel by structure |
-| rebquad_combiner | spice/rebquad_combiner.spice | Sixteen nfet_01v8 switches in triode with make-before-break drivers, four 8.3 kohm res_high_po loads |
-| rebquad (top) | spice/rebquad.spice | Wires the five cells; included by the benches |
+| rebquad_reference | spice/rebquad_reference.spice | Self-biased pfet_01v8_lvt square-law reference (K = 4, R of res_generic_nd), a start-up leg armed by level through a weak always-on pull-down, and a timed boost of the DAC's line; sinks ib_dac and ib_core (10 uA each at tt) |
+| rebquad_dac | spice/rebquad_dac.spice | 7-bit binary lvt current-steering array of 1/8 units with half-LSB cells and one make-before-break driver subcircuit a bit; string tri, R_tri, ref_s, R_phi (41 units in parallel), ref_c, R_bot |
+| rebquad_sine | spice/rebquad_sine.spice | lvt differential pair (tri against ref_s, 368 um^2 a device) and the core's cascoded bias bank, which also gives the sine outputs their sum trims, the cosine constant into c_p and the cosine's feeds through i_cos1 to i_cos3 (drawn) |
+| rebquad_cosine | spice/rebquad_cosine.spice | Two flipped-voltage followers, (V_r + w)^2 and (V_r - w)^2, whose square devices drain into c_n and whose copies a 20/2 NMOS mirror takes out of c_p, so Vth and the linear term cancel and the output sum is constant; Miller-compensated (drawn) |
+| rebquad_combiner | spice/rebquad_combiner.spice | Sixteen nfet_01v8 switches in triode with make-before-break drivers, four 8.3 kohm res_high_po loads in a common-centroid row (drawn) |
+| rebquad (top) | spice/rebquad.spice | Wires the five cells with estimated wire loads between them; included by the benches |
 | rebquad_logic | rtl/rebquad_logic.sv | 24-bit accumulator cleared while en is low, octant fold and decode, all outputs registered on one edge |
+
+The drawn core is layout/rebquad_core.tcl, one Magic script using the kit's device generators: a common-centroid sine pair with dummies in its own well, the bias bank's 268 units point-symmetric about the array's centre, each follower's replica, square and copy side by side in their own well, the sinks and the copy mirror interleaved with dummies, the four loads as dummy A B C D D C B A, taps on every row and guard rings. `make extract` has signoff extract it (capacitance only) and merges the parallel fingers into multi-finger devices, the form the schematic has, because the one-device-a-finger netlist made a whole run 3.5 times slower with the same figures.
+
+![rebquad_sine](doc/layout_rebquad_sine.png) ![rebquad_cosine](doc/layout_rebquad_cosine.png) ![rebquad_combiner](doc/layout_rebquad_combiner.png)
 
 ## Ports
 
@@ -99,22 +115,37 @@ make test
 
 | Bench | Deck | What it shows |
 |---|---|---|
-| whole | benches/whole.sp, post benches/whole_post.py | Powered down, en at 1 us, tw = 2^18 (fclk/64), run to 25 us with the logic in Verilator through d_cosim; 256 mid-interval samples of the last four periods give the sine SFDR (DC bin included), peak, phase and amplitude of cosine against sine, clipping; settling of every crest from 3 us after en; V(ref_c) start-up; tau of tri against ref_s; avdd power |
+| whole | benches/whole.sp, post benches/whole_post.py | Powered down, en at 1 us, tw = 2^18 (fclk/64), run to 24 us with the logic in Verilator through d_cosim; 256 mid-interval samples of the last four periods give the sine SFDR (DC bin included), peak, phase and amplitude of cosine against sine, clipping and the common-mode step of each pair; settling of every crest from 3 us after en; the largest output while waking; V(ref_c) start-up; tau of tri against ref_s; avdd power |
 | off | benches/off.sp | avdd current with en low, averaged after a transient |
+| ramp | benches/ramp.sp | en held high while avdd ramps from 0 V in 10 us, then dips to 0.6 V: start of the reference after each |
+| stability | benches/stability.sp | Each cosine follower loop opened in turn at its shunt gate, the other closed, at codes 0 and 127; phase margins and the worst |
 | dac_step | benches/blocks/dac_step.sp | DAC INL and DNL over all 128 codes with the string |
-| block benches | benches/blocks/ | Reference over corners, DAC and string, shaper DC transfer and step residue, cosine follower loop, combiner routing and settling |
+| bias_ratio | benches/blocks/bias_ratio.sp | Operating point of the reference and DAC: the current ratios that set V_X / V_BS, for the mismatch rows |
+| shaper_dc | benches/blocks/shaper_dc.sp | Both shapers' DC transfer at 16 codes, biased from the reference and driven from the DAC: fitted alpha/gamma, beta, delta and phi |
+| shaper_step | benches/blocks/shaper_step.sp | Mid-interval residue of code steps and octant boundaries at 31 ns |
+| core_static | benches/core_static.sp, post benches/core_static_post.py | The core's settled transfer at every code and octant (a 2^14 tuning word held 125 ns a state), its sine SFDR (core configuration) |
+| design benches | benches/design.toml | Reference start, DAC wake, DAC powered down, shaper headroom, combiner routing, and the crossing corners, outside CI |
 
-Clock, reset, enable and the logic outputs reach the analog blocks through kit standard-cell buffers (sky130_fd_sc_hd) with real edges, the tuning word through resistors, and each output pair is loaded by a modelled next-stage input (benches/rebquad_next_stage.spice: a 0.97 pF MIM capacitor on each input and a pfet_01v8 input pair on its own supply).
+Clock, reset, enable and the logic outputs reach the analog blocks through kit standard-cell buffers (sky130_fd_sc_hd) with real edges, the tuning word through resistors, and each output pair is loaded by a modelled next-stage input (benches/rebquad_next_stage.spice: a 0.97 pF MIM capacitor on each input and a pfet_01v8_lvt input pair on its own supply).
 
 ## Open items
 
-Everything not met or not built stands in `signoff/pending`, which CI prints. The model bench (real-number SystemVerilog model and its block characterisation), the logic bench and reset test, the OpenROAD flow of the logic, the drawn and extracted core and the four planted faults are not built yet. Every row on the extracted core therefore stands open, and the schematic figures above are the best ones so far.
+Everything not met or not built stands in `signoff/pending`, which CI prints, each missed row with its worst figure. The main open points of the circuit are these:
+
+- The cosine curvature delta and the ratio alpha/gamma drift with the corner (delta from -3.0% to +5.7%), so the sine SFDR at slow_cold and fast_hot is 42 to 43.5 dBc rather than the 44 dBc we aimed for, and the core's static transfer misses the shaper share of the margin at both corners.
+- The shaper's mismatch is about three times its budget a sigma. The mismatch run still holds 41.3 dBc in its worst sample, but an extracted netlist can draw other samples, so this is not a margin.
+- The wake overshoot reaches 1.225 at slow_cold, and the step residue at 31 ns is about twice its row.
+- The reference's own loop and the bias bank's cascoded diode are not opened by the stability bench, which builds its two follower loops from the cosine's schematic follower subcircuit while the rest of the IP is simulated as in the sign-off.
+- The model bench, the logic bench and reset test, the OpenROAD flow of the logic, and the model and logic faults are not built yet.
+
+The crossing runs (`make crossings`, doc/crossings.md, schematic) keep every block working at ss with 1.98 V and -40 C, ff with 1.62 V and 85 C, and both crossings of passives against transistors, with the sine SFDR at 41.1 dBc or more. The wake overshoot exceeds 1.2 at both ss crossings, which is listed.
 
 ## Run time
 
-One whole-circuit run at tt (25 us of transient with the logic in Verilator) took 7.5 minutes of wall time on one core, while seven other simulations ran beside it, against 3 minutes in the first estimate. The whole sign-off run took 34 minutes of wall time and 236 CPU minutes on 8 cores, and the whole of `.ci/run` on a clean clone with an empty HOME took 36 minutes (237 CPU minutes). On a 2-core machine we expect about two hours, near the CI limit.
+One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 2.6 CPU minutes of its ngspice process alone on the machine (156 s user time). The same run on the first cut's settings (sparse solver, 25 us) took 2.4 CPU minutes alone on the first cut's schematic, and the solver and length alone took a sixth off it while every figure stayed within 0.01 dB or 0.1% of its limit. With one device a finger, the extracted run took 10.3 CPU minutes, so `make extract` merges the fingers. The whole sign-off run took 14.3 minutes of wall time and 110 CPU minutes on 8 cores, the core configuration 2.1 minutes and 4.8 CPU minutes, and the whole of `.ci/run` on a clean clone with an empty HOME @@CI@@.
 
 ## Documents
 
-- doc/design_review.rst: faults found in the plan, each with its fix and the run that covers it.
+- doc/design_review.rst: faults found in the plan, in the first cut and in the changed dual shaper, each with its fix and the row or run that covers it.
 - doc/design_notes.md: design failures met so far, with cause and fix.
+- doc/crossings.md: the crossing runs, generated by `make crossings`.
