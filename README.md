@@ -16,7 +16,7 @@ clk, rst_n, en, tw[23:0]
 
 ## Results
 
-The extracted column comes from one run of `signoff run signoff/rebquad.toml` with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners; the mismatch run was not repeated on the schematic. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/.
+The extracted column comes from the `signoff run signoff/rebquad.toml` of one run of `.ci/run` on a clean clone, with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners; the mismatch run was not repeated on the schematic. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/.
 
 | Row | Limit | Schematic (worst, where) | Extracted core (worst, where) | Status |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The core configuration (`signoff run signoff/rebquad_core.toml`) finds no DRC vi
 
 ![Whole circuit at tt, extracted core](doc/whole_spectrum_tt.png)
 
-The plot above was made by benches/plot_spectrum.py from the tt run of that sign-off. The typical differential sine peak is 252.4 mV (whole bench, tt, extracted core), the value that peak_ratio divides by; the sign-off run above still divided by the first cut's 248.6 mV, so the ratios in the table are the sine peaks (extracted 203.2, 252.4 and 283.2 mV, schematic 203.8, 252.4 and 282.5 mV at slow_cold, tt and fast_hot) over 252.4 mV. The time constant of tri against ref_s is 3.4 ns at tt (whole bench, schematic). The dual-shaper fit gives 68.95 dBc with continuous phase and 67.90 dBc at fclk/64 with the 7-bit fold (`make budget`, from the fitted parameters in the thesis on direct digital frequency synthesis with triangular to sine shapers, section 3.3.1).
+The plot above was made by benches/plot_spectrum.py from the tt run of a sign-off run of the same sources, which gave the same 48.97 dBc. The typical differential sine peak is 252.4 mV (whole bench, tt, extracted core), the value that peak_ratio divides by. The schematic run divided by the first cut's 248.6 mV, so its ratios in the table are its sine peaks (203.8 and 282.5 mV at slow_cold and fast_hot) over 252.4 mV. The time constant of tri against ref_s is 3.4 ns at tt (whole bench, schematic). The dual-shaper fit gives 68.95 dBc with continuous phase and 67.90 dBc at fclk/64 with the 7-bit fold (`make budget`, from the fitted parameters in the thesis on direct digital frequency synthesis with triangular to sine shapers, section 3.3.1).
 
 Spur margin left after the fit, split in the ratio of the first estimates (`make budget`):
 
@@ -142,7 +142,7 @@ The crossing runs (`make crossings`, doc/crossings.md, schematic) keep every blo
 
 ## Run time
 
-One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 2.6 CPU minutes of its ngspice process alone on the machine (156 s user time). The same run on the first cut's settings (sparse solver, 25 us) took 2.4 CPU minutes alone on the first cut's schematic, and the solver and length alone took a sixth off it while every figure stayed within 0.01 dB or 0.1% of its limit. With one device a finger, the extracted run took 10.3 CPU minutes, so `make extract` merges the fingers. The whole sign-off run took 14.3 minutes of wall time and 110 CPU minutes on 8 cores, the core configuration 2.1 minutes and 4.8 CPU minutes, and the whole of `.ci/run` on a clean clone with an empty HOME @@CI@@.
+One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 2.6 CPU minutes of its ngspice process alone on the machine (156 s user time). The same run on the first cut's settings (sparse solver, 25 us) took 2.4 CPU minutes alone on the first cut's schematic, and the solver and length alone took a sixth off it while every figure stayed within 0.01 dB or 0.1% of its limit. With one device a finger, the extracted run took 10.3 CPU minutes, so `make extract` merges the fingers. A sign-off run of signoff/rebquad.toml took 14.3 minutes of wall time and 110 CPU minutes on 8 cores, and one of the core configuration 2.1 minutes and 4.8 CPU minutes. The whole of `.ci/run` on a clean clone with an empty HOME took 18.3 minutes of wall time and 123 CPU minutes (user and system time of the run and its children) on 8 cores, within the 150 CPU minutes we allow it, so we expect a little over an hour on a 2-core machine.
 
 ## Documents
 
