@@ -23,25 +23,25 @@ The extracted column comes from the `signoff run signoff/rebquad.toml` of one ru
 | Sine SFDR at fclk/64, typical | at least 45 dBc | 49.1 dBc | 49.0 dBc | met |
 | Sine SFDR, every corner | at least 40 dBc | 42.7 dBc, slow_cold and fast_hot | 42.1 dBc, fast_hot (43.5 at slow_cold) | met |
 | Sine SFDR over the mismatch run | at least 38 dBc | not run | 41.3 dBc, sample 6 | met |
-| Sine SFDR after extraction (stretch) | at least 50 dBc | | 49.0 dBc, tt | missed (stretch) |
+| Sine SFDR after extraction (stretch) | at least 50 dBc | not run | 49.0 dBc, tt | missed (stretch) |
 | Quadrature phase error, mismatch run | within 1.5 deg | not run | 0.0072 deg, sample 5 | met |
 | Cosine to sine amplitude, mismatch run | within 2% | not run | -0.30%, sample 25 | met |
 | Sine peak over its typical value | 0.6 to 1.5 | 0.808 slow_cold, 1.119 fast_hot | 0.805 slow_cold, 1.122 fast_hot | met |
 | Peak compression at 1.62 V, slow and cold | at most 1% | -2.08% | -2.19% | met |
 | Output peaks from 3 us after enable | within 1% | 0.006% | 0.018%, slow_cold | met |
 | Reference start, enable to 1% of V(ref_c) | at most 2 us | 1.63 us, slow_cold | 1.81 us, slow_cold | met |
-| Reference start while avdd ramps, en high | at most 2 us | | 0.81 us, slow_cold (ramp bench) | met |
-| Loop stability, each follower loop in turn | at least 45 deg | | 53.3 deg, fast_hot | met |
+| Reference start while avdd ramps, en high | at most 2 us | not run | 0.81 us, slow_cold (ramp bench) | met |
+| Loop stability, each follower loop in turn | at least 45 deg | not run | 53.3 deg, fast_hot | met |
 | Analog power, enabled | at most 600 uW | 545.3 uW | 545.6 uW, tt | met |
-| Analog current, powered down | at most 1 uA | | 83 nA, fast_hot (off bench) | met |
+| Analog current, powered down | at most 1 uA | not run | 83 nA, fast_hot (off bench) | met |
 | Output common-mode step (own row) | at most 10 mV | 5.0 mV, fast_hot | 4.9 mV, fast_hot | met |
 | Wake overshoot (own row) | at most 1.2 | 1.243, slow_cold | 1.225, slow_cold | missed |
-| DAC INL over all 128 codes (own row) | at most 0.25 LSB | | 0.0009 LSB, tt | met |
-| Shaper parameters at the corners (own rows) | alpha/gamma 0.3%, beta and delta 1%, phi 0.003 | | alpha/gamma -1.75% slow_cold, delta +5.7% fast_hot, phi -0.0051 fast_hot; beta -0.65% met | missed |
-| Shaper mismatch, one sigma (own rows) | alpha/gamma 0.25%, beta and delta 0.4% | | 0.78%, 0.84%, 1.11% | missed |
-| Step residue at 31 ns (own row) | at most 1e-3 of I0 | | 2.2e-3, tt | missed |
-| Reference and DAC mismatch, one sigma (own rows) | 0.25%, 0.25%, 0.35% | 0.245%, 0.33%, 0.42% (bias_ratio) | | DAC met, the others missed |
-| Core static transfer SFDR (core configuration) | at least 48.1 dBc | | 52.2 tt, 44.9 slow_cold, 42.3 fast_hot | missed at the corners |
+| DAC INL over all 128 codes (own row) | at most 0.25 LSB | not run | 0.0009 LSB, tt | met |
+| Shaper parameters at the corners (own rows) | alpha/gamma 0.3%, beta and delta 1%, phi 0.003 | not run | alpha/gamma -1.75% slow_cold, delta +5.7% fast_hot, phi -0.0051 fast_hot; beta -0.65% met | missed |
+| Shaper mismatch, one sigma (own rows) | alpha/gamma 0.25%, beta and delta 0.4% | not run | 0.78%, 0.84%, 1.11% | missed |
+| Step residue at 31 ns (own row) | at most 1e-3 of I0 | not run | 2.2e-3, tt | missed |
+| Reference and DAC mismatch, one sigma (own rows) | 0.25%, 0.25%, 0.35% | 0.245%, 0.33%, 0.42% (bias_ratio) | not run | DAC met, the others missed |
+| Core static transfer SFDR (core configuration) | at least 48.1 dBc | not run | 52.2 tt, 44.9 slow_cold, 42.3 fast_hot | missed at the corners |
 | Model agreement, model THD, logic bench, flow | | | | not built |
 
 The core configuration (`signoff run signoff/rebquad_core.toml`) finds no DRC violation in the three drawn cells, matches each layout to its schematic (sine 26 devices and 12 ports, cosine 23 and 10, combiner 86 and 14), and extracts 6.7 pF of wiring in the sine cell, 0.31 pF in the cosine and 0.39 pF in the combiner. The cells measure 50192, 8510 and 7218 um^2. Its layout fault (a missing via in the combiner's gate cells) is caught by LVS, and the main configuration's circuit fault (the cosine follower without its Miller capacitor) is caught by loop_stability at -54 deg.
