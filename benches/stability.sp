@@ -77,6 +77,7 @@ save drain_a gate_a drain_b gate_b
 let worst = 180
 
 * LOOP GAIN AT BOTH ENDS OF THE TRIANGLE
+* Every measure carries its code in its name, so each figure is printed once.
 * Each loop is opened in turn while the other is closed: its inductor shorted and its
 * injection capacitor removed.
 foreach code 0 127
@@ -89,12 +90,11 @@ foreach code 0 127
   let gain = -v(drain_a)/v(gate_a)
   let gain_db = db(gain)
   let phase = 180/pi*cph(gain)
-  meas ac dc_gain_a find gain_db at=1k
-  meas ac ugf_a when gain_db=0
-  meas ac phase_ugf_a find phase at=ugf_a
-  let margin = 180 + phase_ugf_a
-  let ugf_mhz = ugf_a/1e6
-  echo "loop_gain_a_db_code$code = $&dc_gain_a"
+  meas ac loop_gain_a_db_code$code find gain_db at=1k
+  meas ac ugf_a_code$code when gain_db=0
+  meas ac phase_ugf_a_code$code find phase at=ugf_a_code$code
+  let margin = 180 + phase_ugf_a_code$code
+  let ugf_mhz = ugf_a_code$code/1e6
   echo "ugf_a_mhz_code$code = $&ugf_mhz"
   echo "phase_margin_a_deg_code$code = $&margin"
   if margin < worst
@@ -108,12 +108,11 @@ foreach code 0 127
   let gain = -v(drain_b)/v(gate_b)
   let gain_db = db(gain)
   let phase = 180/pi*cph(gain)
-  meas ac dc_gain_b find gain_db at=1k
-  meas ac ugf_b when gain_db=0
-  meas ac phase_ugf_b find phase at=ugf_b
-  let margin = 180 + phase_ugf_b
-  let ugf_mhz = ugf_b/1e6
-  echo "loop_gain_b_db_code$code = $&dc_gain_b"
+  meas ac loop_gain_b_db_code$code find gain_db at=1k
+  meas ac ugf_b_code$code when gain_db=0
+  meas ac phase_ugf_b_code$code find phase at=ugf_b_code$code
+  let margin = 180 + phase_ugf_b_code$code
+  let ugf_mhz = ugf_b_code$code/1e6
   echo "ugf_b_mhz_code$code = $&ugf_mhz"
   echo "phase_margin_b_deg_code$code = $&margin"
   if margin < worst
