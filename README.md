@@ -142,7 +142,7 @@ The crossing runs (`make crossings`, doc/crossings.md, schematic) keep every blo
 
 ## Run time
 
-One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 2.6 CPU minutes of its ngspice process alone on the machine (156 s user time). The same run on the first cut's settings (sparse solver, 25 us) took 2.4 CPU minutes alone on the first cut's schematic, and the solver and length alone took a sixth off it while every figure stayed within 0.01 dB or 0.1% of its limit. With one device a finger, the extracted run took 10.3 CPU minutes, so `make extract` merges the fingers. A sign-off run of signoff/rebquad.toml took 14.3 minutes of wall time and 110 CPU minutes on 8 cores, and one of the core configuration 2.1 minutes and 4.8 CPU minutes. The whole of `.ci/run` on a clean clone with an empty HOME took 18.3 minutes of wall time and 123 CPU minutes (user and system time of the run and its children) on 8 cores, within the 150 CPU minutes we allow it, so we expect a little over an hour on a 2-core machine.
+One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 2.6 CPU minutes of its ngspice process alone on the machine (156 s user time). The same run on the first cut's settings (sparse solver, 25 us) took 2.4 CPU minutes alone on the first cut's schematic, and the solver and length alone took a sixth off it while every figure stayed within 0.01 dB or 0.1% of its limit. With one device a finger, the extracted run took 10.3 CPU minutes, so `make extract` merges the fingers. A sign-off run of signoff/rebquad.toml took 14.3 minutes of wall time and 110 CPU minutes on 8 cores, and one of the core configuration 2.1 minutes and 4.8 CPU minutes. The whole of `.ci/run` on a clean clone with an empty HOME took 18.3 and 20.4 minutes of wall time and 123 and 137 CPU minutes (user and system time of the run and its children) in two runs on 8 cores, within the 150 CPU minutes we allow it, so we expect a little over an hour on a 2-core machine.
 
 ## Documents
 
