@@ -5,7 +5,7 @@ CONFIG := signoff/rebquad.toml
 PDK_ROOT ?= /opt/pdk
 CORE   := rebquad_sine rebquad_cosine rebquad_combiner
 
-.PHONY: all setup logic test budget whole off signoff layout extract pictures crossings clean
+.PHONY: all setup logic test budget whole off signoff layout extract pictures crossings sweep flow datasheet clean
 
 all: logic extract
 
@@ -43,6 +43,26 @@ off:
 # CROSSINGS, OUTSIDE CI
 crossings: logic
 	$(PYTHON) benches/crossings.py
+
+# MODEL SWEEP, OUTSIDE CI
+# The model bench at each corner, then the model over 36 tuning words; writes doc/sweep.csv
+# and doc/sfdr_sweep.png, failures included.
+sweep: logic extract
+	$(PYTHON) benches/sweep.py
+
+# LOGIC FLOW ALONE
+flow:
+	flow/run.sh $(BUILD)/flow
+
+# DATASHEET
+# From the last sign-off run of $(CONFIG); RUN names it in the sheet.
+SIGNOFF_RUN := $(BUILD)/signoff/rebquad
+RUN ?= the sign-off run of $(CONFIG) on the sources of commit $(shell git rev-parse --short HEAD 2>/dev/null)
+datasheet:
+	PYTHONPATH=python $(PYTHON) -m rebquad.datasheet doc/datasheet_template.md $(SIGNOFF_RUN) \
+	    $(CONFIG),signoff/rebquad.limits.toml doc/sweep.csv "$(RUN)" doc/datasheet.md
+	$(PYTHON) benches/plot_spectrum.py $(SIGNOFF_RUN)/spec/whole/tt doc/whole_spectrum_tt.png
+	$(PYTHON) benches/plot_wake.py $(SIGNOFF_RUN)/spec/whole/tt doc/wake_tt.png
 
 signoff: logic extract
 	signoff run $(CONFIG)

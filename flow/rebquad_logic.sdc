@@ -1,0 +1,27 @@
+current_design rebquad_logic
+
+# CLOCK
+set period 62.5
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVERS AND LOADS
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# PORT BUDGETS
+# The inputs come from registers on clk and the outputs feed the analog
+# buffers, so each side gets half the period, counted from the mean clock
+# arrival at the registers. A -min of 0 gives hold no credit for the far side.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+set inputs [all_inputs -no_clocks]
+set_input_delay {*}$outside -max [expr {0.5 * $period}] $inputs
+set_input_delay {*}$outside -min 0.0 $inputs
+set_output_delay {*}$outside -max [expr {0.5 * $period}] [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
