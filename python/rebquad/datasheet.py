@@ -21,7 +21,7 @@ CHARACTERISTICS = [
     ("Sine SFDR, DC to fclk/2", "f0 = fclk/64, each corner", "sine_sfdr", 1.0, "dBc"),
     ("Sine SFDR, 30 mismatch samples", "f0 = fclk/64, tt", "sine_sfdr_mismatch", 1.0, "dBc"),
     ("Sine peak, differential", "f0 = fclk/64, each corner", "peak_ratio", 1e3 * TYPICAL_PEAK_V, "mV"),
-    ("Peak compression", "1.62 V, ss, -40 C", "no_clipping", 1.0, "%"),
+    ("Peak compression", "slow_cold alone", "no_clipping", 1.0, "%"),
     ("Cosine phase to sine, less 90 deg", "30 mismatch samples, tt", "phase_error_mismatch", 1.0, "deg"),
     ("Cosine amplitude against sine", "30 mismatch samples, tt", "amplitude_mismatch", 1.0, "%"),
     ("Output common-mode step, peak to peak", "mid-interval, worse pair", "cm_step", 1.0, "mV"),
@@ -127,7 +127,7 @@ def netlist_source(run, bench, where):
     raise MeasurementError(f"{cells} holds only part of the drawn core")
 
 
-def number(value, digits=3):
+def number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
@@ -137,7 +137,9 @@ def characteristic_rows(values, run, configuration, entries):
         least, typical, greatest, places = spread(values, row, scale)
         bench = bench_of(configuration, row)
         sources = sorted({netlist_source(run, bench, where) for where in places})
-        lines.append(f"| {parameter} | {conditions} | {number(least)} | {number(typical)} | {number(greatest)} "
+        # a figure taken once, at one corner, stands as typical alone
+        bounds = (number(least), number(greatest)) if len(places) > 1 else ("", "")
+        lines.append(f"| {parameter} | {conditions} | {bounds[0]} | {number(typical)} | {bounds[1]} "
                      f"| {unit} | {', '.join(sources)} |")
     return "\n".join(lines)
 

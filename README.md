@@ -1,6 +1,6 @@
 # rebquad
 
-rebquad is a quadrature sine and cosine excitation source for an impedance-sensing front end on SKY130 (1.8 V devices, 1.62 to 1.98 V, -40 to 85 C, 16 MHz clock). It is a ROM-less direct digital synthesizer. A phase accumulator and an octant decoder fold the phase into [0, pi/4], a 7-bit current-steering DAC draws that folded phase as a voltage triangle on a resistor string, a PMOS differential-pair sine shaper and a PMOS squarer cosine shaper turn the triangle into the first octant of sine and cosine, and an NMOS current-switch combiner routes the four shaper currents to res_high_po loads with the right sign for each octant. Every bias current comes from one square-law reference whose resistor is of the string's type, so the ratio of triangle span to shaper overdrive rests on resistor and device ratios alone, free of mu_p, Cox and Vth. Both shapers present the same constant sum current, so a swap at an octant boundary moves no output node. The IP sleeps between bursts and wakes on en.
+rebquad is a quadrature sine and cosine excitation source for an impedance-sensing front end on SKY130 (1.8 V devices, 1.62 to 1.98 V, -40 to 85 C, 16 MHz clock). It is a ROM-less direct digital synthesizer. A phase accumulator and an octant decoder fold the phase into [0, pi/4], a 7-bit current-steering DAC draws that folded phase as a voltage triangle on a resistor string, a PMOS differential-pair sine shaper and a PMOS squarer cosine shaper turn the triangle into the first octant of sine and cosine, and an NMOS current-switch combiner routes the four shaper currents to res_high_po loads with the right sign for each octant. Every bias current comes from one square-law reference whose resistor is of the string's type, so the ratio of triangle span to shaper overdrive rests on resistor and device ratios alone, free of mu_p, Cox and Vth. Both shapers present the same constant sum current, so a swap at an octant boundary moves no output node. The IP sleeps between bursts and wakes on en. A real-number SystemVerilog model, whose tables come from simulations of the five cells at the corner in use, runs the logic's RTL for long spectra, and doc/datasheet.md is the datasheet.
 
 ```
 clk, rst_n, en, tw[23:0]
@@ -42,9 +42,15 @@ The extracted column comes from the `signoff run signoff/rebquad.toml` of one ru
 | Step residue at 31 ns (own row) | at most 1e-3 of I0 | not run | 2.2e-3, tt | missed |
 | Reference and DAC mismatch, one sigma (own rows) | 0.25%, 0.25%, 0.35% | 0.245%, 0.33%, 0.42% (bias_ratio) | not run | DAC met, the others missed |
 | Core static transfer SFDR (core configuration) | at least 48.1 dBc | not run | 52.2 tt, 44.9 slow_cold, 42.3 fast_hot | missed at the corners |
-| Model agreement, model THD, logic bench, flow | | | | not built |
+| Model SFDR less transistor SFDR, fclk/64, tt | within 3 dB | not run | +1.49 dB (model 50.46, transistors 48.97 dBc; model bench) | met |
+| Model THD at fclk/64 (stretch) | at most 0.3% | not run | 0.72% (model) | missed (stretch) |
+| Model INL over all 128 codes (own row) | at most 0.25 LSB | not run | 0.021 LSB, tt (model bench) | met |
+| Model SFDR at tw = 2^14 (own row) | at least 40 dBc | not run | 52.2 dBc, tt (model) | met |
+| Logic bench and reset test | no failure | not applicable | 0 failures (RTL, logic bench) | met |
+| Routed logic: violations, setup and hold slack at slow and fast | 0, at least 0 ns | not applicable | 0; 26.58 and 0.60 ns slow, 29.67 and 0.19 ns fast (routed logic, flow bench) | met |
+| Output noise, 977 Hz to 8 MHz (own row, estimate) | at most 500 uV rms | not run | 249 uV, fast_hot (232 at tt; noise bench) | met |
 
-The core configuration (`signoff run signoff/rebquad_core.toml`) finds no DRC violation in the three drawn cells, matches each layout to its schematic (sine 26 devices and 12 ports, cosine 23 and 10, combiner 86 and 14), and extracts 6.7 pF of wiring in the sine cell, 0.31 pF in the cosine and 0.39 pF in the combiner. The cells measure 50192, 8510 and 7218 um^2. Its layout fault (a missing via in the combiner's gate cells) is caught by LVS, and the main configuration's circuit fault (the cosine follower without its Miller capacitor) is caught by loop_stability at -54 deg.
+The core configuration (`signoff run signoff/rebquad_core.toml`) finds no DRC violation in the three drawn cells, matches each layout to its schematic (sine 26 devices and 12 ports, cosine 23 and 10, combiner 86 and 14), and extracts 6.7 pF of wiring in the sine cell, 0.31 pF in the cosine and 0.39 pF in the combiner. The cells measure 50192, 8510 and 7218 um^2. Its layout fault (a missing via in the combiner's gate cells) is caught by LVS. The main configuration holds the other three faults: the cosine follower without its Miller capacitor is caught by loop_stability at -54 deg, one half-LSB unit left out of DAC bit 5 by model_inl (0.34 LSB expected from the weights), and neg_cos decoded from octant bits 2 and 0 by the logic bench. The sign-off run reports all three caught.
 
 ![Whole circuit at tt, extracted core](doc/whole_spectrum_tt.png)
 
@@ -62,7 +68,7 @@ The kit's res_generic_nd has no mismatch in its model, so the string's ratios ar
 
 ## Set-up and use
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, Magic, KLayout (for the layout pictures only), GNU make and a C++ compiler, Python 3 with pip, the SKY130 kit (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification and extracts the drawn core. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; while rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the flow of the logic), GNU make and a C++ compiler, Python 3 with pip, the SKY130 kit (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification and extracts the drawn core. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; while rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 Set-up, on a fresh machine:
 
@@ -77,13 +83,13 @@ Main job, the whole circuit at typical with its spectrum (figures on the termina
 make whole
 ```
 
-Tests (the measurement code, the dual-shaper fit, the finger merge and the reading of the bench records), as `.ci/run` calls them:
+Tests (the measurement code, the dual-shaper fit, the finger merge, the model's tables and the model in Icarus, the reading of the logic and flow reports, the datasheet tables), as `.ci/run` calls them:
 
 ```
 make test
 ```
 
-Other targets: `make budget` prints the dual-shaper fit, the split of the remaining spur margin and the hand estimate of the string's ratio errors; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make pictures` redraws the layout pictures; `make signoff` runs both configurations. `.ci/run` builds everything from source, runs the tests, runs `signoff run` on signoff/rebquad.toml (every row of the specification, kind models, with the drawn core simulated from its extracted netlist) and signoff/rebquad_core.toml (the drawn core alone, kind analog: DRC, LVS, extraction and its static transfer), and prints `signoff/pending`.
+Other targets: `make budget` prints the dual-shaper fit, the split of the remaining spur margin and the hand estimate of the string's ratio errors; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make pictures` redraws the layout pictures; `make signoff` runs both configurations; `make sweep` runs the model bench at each corner and the model over 36 tuning words (outside CI, writes doc/sweep.csv and doc/sfdr_sweep.png); `make flow` runs the logic's OpenROAD flow into build/flow; `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run and doc/sweep.csv. `.ci/run` builds everything from source, runs the tests, runs `signoff run` on signoff/rebquad.toml (every row of the specification, kind models, with the drawn core simulated from its extracted netlist) and signoff/rebquad_core.toml (the drawn core alone, kind analog: DRC, LVS, extraction and its static transfer), and prints `signoff/pending`.
 
 ## Blocks
 
@@ -96,6 +102,7 @@ Other targets: `make budget` prints the dual-shaper fit, the split of the remain
 | rebquad_combiner | spice/rebquad_combiner.spice | Sixteen nfet_01v8 switches in triode with make-before-break drivers, four 8.3 kohm res_high_po loads in a common-centroid row (drawn) |
 | rebquad (top) | spice/rebquad.spice | Wires the five cells with estimated wire loads between them; included by the benches |
 | rebquad_logic | rtl/rebquad_logic.sv | 24-bit accumulator cleared while en is low, octant fold and decode, all outputs registered on one edge |
+| rebquad_model | model/rebquad_model.sv | Real-number model: the logic's RTL, the DAC table (folded phase of each code), the settled outputs of every octant and code, and the residue at mid-interval (a share of each shaper's step under the present routing, a share of the output step for the loads, and the switches' residue on entering each octant) |
 
 The drawn core is layout/rebquad_core.tcl, one Magic script using the kit's device generators: a common-centroid sine pair with dummies in its own well, the bias bank's 268 units point-symmetric about the array's centre, each follower's replica, square and copy side by side in their own well, the sinks and the copy mirror interleaved with dummies, the four loads as dummy A B C D D C B A, taps on every row and guard rings. `make extract` has signoff extract it (capacitance only) and merges the parallel fingers into multi-finger devices, the form the schematic has, because the one-device-a-finger netlist made a whole run 3.5 times slower with the same figures.
 
@@ -124,6 +131,10 @@ The drawn core is layout/rebquad_core.tcl, one Magic script using the kit's devi
 | shaper_dc | benches/blocks/shaper_dc.sp | Both shapers' DC transfer at 16 codes, biased from the reference and driven from the DAC: fitted alpha/gamma, beta, delta and phi |
 | shaper_step | benches/blocks/shaper_step.sp | Mid-interval residue of code steps and octant boundaries at 31 ns |
 | core_static | benches/core_static.sp, post benches/core_static_post.py | The core's settled transfer at every code and octant (a 2^14 tuning word held 125 ns a state), its sine SFDR (core configuration) |
+| model | benches/model.py (command) | At the run's corner, from the five cells: every state held one clock in the order tw = 2^14 visits them (settled outputs and the DAC's triangle), a tw = 2^17 run for the residue of 8-code steps and octant entries, the model in Icarus at fclk/64 and at tw = 2^14, and the whole bench for the comparison; sfdr_delta_db, thd_pct, inl_max_lsb, sfdr_tw14_dbc |
+| logic | benches/logic.py (command) | Self-checking testbench of the model in Verilator (tw 0, 1, 2^14, 2^18, 2^23, 2^24 - 1 and 64 seeded random words, en dropped and rst_n asserted mid-burst; d, sel, the signs and the model's output sign and octant each cycle) and the reset test in Icarus (no x or z on any output after reset); failures |
+| flow | benches/flow.py, flow/ (command) | The stock OpenROAD flow on sky130hd at 16 MHz, CORNERS = slow fast, then OpenSTA on the routed design with each corner's Liberty alone, 5% derate and the routed parasitics; route_violations and the four slacks |
+| noise | benches/noise.sp | .noise at codes 0, 64 and 127 with each shaper selected, both outputs, integrated from 977 Hz to 8 MHz; the worst |
 | design benches | benches/design.toml | Reference start, DAC wake, DAC powered down, shaper headroom, combiner routing, and the crossing corners, outside CI |
 
 Clock, reset, enable and the logic outputs reach the analog blocks through kit standard-cell buffers (sky130_fd_sc_hd) with real edges, the tuning word through resistors, and each output pair is loaded by a modelled next-stage input (benches/rebquad_next_stage.spice: a 0.97 pF MIM capacitor on each input and a pfet_01v8_lvt input pair on its own supply).
@@ -136,7 +147,7 @@ Everything not met or not built stands in `signoff/pending`, which CI prints, ea
 - The shaper's mismatch is about three times its budget a sigma. The mismatch run still holds 41.3 dBc in its worst sample, but an extracted netlist can draw other samples, so this is not a margin.
 - The wake overshoot reaches 1.225 at slow_cold, and the step residue at 31 ns is about twice its row.
 - The reference's own loop and the bias bank's cascoded diode are not opened by the stability bench, which builds its two follower loops from the cosine's schematic follower subcircuit while the rest of the IP is simulated as in the sign-off.
-- The model bench, the logic bench and reset test, the OpenROAD flow of the logic, and the model and logic faults are not built yet.
+- The model starts settled when en rises, so its records say nothing of the wake. Its residue shares are fitted at 8-code steps, so the sweep's SFDR above about 300 kHz, where steps reach 32 to 128 codes, is an extrapolation (doc/sweep.csv). Its THD at fclk/64 is 0.72%, above the 0.3% stretch row.
 
 The crossing runs (`make crossings`, doc/crossings.md, schematic) keep every block working at ss with 1.98 V and -40 C, ff with 1.62 V and 85 C, and both crossings of passives against transistors, with the sine SFDR at 41.1 dBc or more. The wake overshoot exceeds 1.2 at both ss crossings, which is listed.
 
@@ -147,5 +158,7 @@ One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilat
 ## Documents
 
 - doc/design_review.rst: faults found in the plan, in the first cut and in the changed dual shaper, each with its fix and the row or run that covers it.
+- doc/datasheet.md: the datasheet, generated by `make datasheet` from doc/datasheet_template.md, a sign-off run and doc/sweep.csv.
+- doc/sweep.csv: the model's SFDR over 36 tuning words at each corner, generated by `make sweep`.
 - doc/design_notes.md: design failures met so far, with cause and fix.
 - doc/crossings.md: the crossing runs, generated by `make crossings`.

@@ -37,7 +37,7 @@ Each output pair is specified into a 0.97 pF MIM capacitor on each line and a pf
 
 ## Electrical characteristics
 
-Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Min and max are taken over the corners, or over the 30 fixed-seed mismatch samples where the conditions say so. Typ is the tt figure, or the median of the samples.
+Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Min and max are taken over the corners, or over the 30 fixed-seed mismatch samples where the conditions say so. Typ is the tt figure, or the median of the samples. A figure taken at one corner alone stands under Typ.
 
 {{characteristics}}
 

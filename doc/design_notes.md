@@ -92,3 +92,11 @@ A DC sweep over the 128 codes with the real DAC needs gmin stepping at most code
 ## Squarer fingers moved delta
 
 The first drawing split each replica, square and copy device into two fingers of half the width, interleaved as r s c c s r. The kit's model gives a narrower finger a different threshold and mobility, so the extracted delta sat 2.4% below the schematic's at every corner (-6.6% at slow_cold, shaper_dc, extracted), and the whole circuit gave 38.9 dBc at slow_cold against 42.6 on the schematic. Each device is now one finger of 5.14 um, as in the schematic, placed r s c in the follower's own well, and the extracted delta matches the schematic's within 0.1%.
+
+## Model tables from a DC sweep
+
+The model bench first read its static tables from a DC sweep over the 1024 states of code and octant. As the DC-sweep note above found for the DAC, nearly every point needed gmin stepping (170 of the first 171 points at tt), so the sweep would have taken about 25 minutes. The same held with a larger iteration limit, a shunt conductance, half steps, KLU and the logic levels applied without the kit buffers. The bench now holds each state for one clock in the order tw = 2^14 visits them and reads the outputs 2 ns before the next edge. With a 20 ns maximum step the settled outputs move by less than 30 uV against a 2 ns step, and the run takes about 2 CPU minutes at tt.
+
+## Model residue with one share an output
+
+The first model left one share of each output step at mid-interval, fitted for each output from the tw = 2^17 step run. It gave 52.4 dBc at fclk/64 against 49.0 dBc from the transistors (model bench, tt, extracted core), 3.4 dB above them against the 3 dB of model_agreement. Its error came in blocks of one octant, about 1.3 mV where the sine shaper fed the sine output. Two things were missing. At an octant entry the combiner swaps at once, so the shapers settle from the previous code under the new routing while the loads settle from the previous output. And the squarer's followers settle about twice as slowly as the pair. The model now has a share for each shaper under the present routing and one for the loads (0.088, 0.179 and 0.051 at tt, fitted at 8-code steps), and gives 50.5 dBc at fclk/64, 1.5 dB above the transistors. A fit with one shaper share and one load share, checked on the same records, left the model at 52.0 dBc.
