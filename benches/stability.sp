@@ -4,6 +4,9 @@ feedback loop gains of the IP, each loop opened in turn
 * The follower subcircuit comes from the cosine cell's schematic, also where the cell
 * itself is simulated from its layout, whose flat netlist has no such subcircuit.
 .include $ROOT/spice/rebquad_cosine.spice
+* So do the reference's loop subcircuit and the sine cell's core.
+.include $ROOT/spice/rebquad_reference.spice
+.include $ROOT/spice/rebquad_sine.spice
 
 * SUPPLIES
 vdd avdd 0 {vdd}
@@ -37,9 +40,29 @@ xd5 pad5 0 0 dvdd dvdd d5 sky130_fd_sc_hd__buf_2
 xd6 pad6 0 0 dvdd dvdd d6 sky130_fd_sc_hd__buf_2
 
 * BIAS AND TRIANGLE
-xreference avdd 0 en ib_dac ib_core rebquad_reference
+* The reference is rebuilt from its loop subcircuit. An inductor closes its loop at DC
+* between ng and the mirror gate, and a capacitor injects the test signal there.
+xreference avdd 0 en ib_dac ib_core ng_reference mirror_gate rebquad_reference_loop
+lbreak_r ng_reference mirror_gate 1e9
+cinject_r mirror_gate inject_r 1
+vinject_r inject_r 0 dc 0 ac 1
+* the 12/12 mirror gate lost from ng at the break, about 2/3 of its 1.2 pF of oxide
+xload_r ng_reference 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xdac avdd 0 en d0 d1 d2 d3 d4 d5 d6 ib_dac tri ref_s ref_c rebquad_dac
 xsine avdd 0 en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 rebquad_sine
+
+* BANK DIODE LOOP OPEN
+* A second sine cell, rebuilt from its schematic core and biased from a reference of its
+* own, opens the bank's cascoded diode: an inductor from bank_g to the diode's gate closes
+* it at DC and a capacitor injects the test signal there. Its outputs sink into avss, which
+* keeps every bank cascode saturated, and its pair sits balanced on ref_s.
+xreference_bank avdd 0 en avdd ib_core_bank rebquad_reference
+xsine_bank avdd 0 en ib_core_bank ref_s ref_s 0 0 0 0 0 0 bank_g diode_gate rebquad_sine_core
+lbreak_k bank_g diode_gate 1e9
+cinject_k diode_gate inject_k 1
+vinject_k inject_k 0 dc 0 ac 1
+* the diode's gate lost from bank_g at the break, 16 lvt units of 3/4, about 1.1 pF
+xload_k bank_g 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * COSINE SHAPER WITH THE FOLLOWER LOOPS OPEN
 * The cosine cell is rebuilt from its own follower subcircuit, with the cell's sink diode,
@@ -73,13 +96,17 @@ xrl_cn ld_cn 0 0 sky130_fd_pr__res_high_po w=4 l=100.9
 
 .control
 set num_threads=1
-save drain_a gate_a drain_b gate_b
+save drain_a gate_a drain_b gate_b ng_reference mirror_gate bank_g diode_gate
 let worst = 180
 
 * LOOP GAIN AT BOTH ENDS OF THE TRIANGLE
 * Every measure carries its code in its name, so each figure is printed once.
 * Each loop is opened in turn while the other is closed: its inductor shorted and its
 * injection capacitor removed.
+alter lbreak_r = 1e-15
+alter cinject_r = 1e-21
+alter lbreak_k = 1e-15
+alter cinject_k = 1e-21
 foreach code 0 127
   alter vcode dc = $code
   alter lbreak_a = 1e9
@@ -119,6 +146,42 @@ foreach code 0 127
     let worst = margin
   end
 end
+* BANK DIODE LOOP
+* The bank's diode is the same at every code, so it is opened once.
+alter lbreak_a = 1e-15
+alter cinject_a = 1e-21
+alter lbreak_b = 1e-15
+alter cinject_b = 1e-21
+alter lbreak_k = 1e9
+alter cinject_k = 1
+ac dec 40 1k 3g
+let gain = -v(bank_g)/v(diode_gate)
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+meas ac loop_gain_bank_db find gain_db at=1k
+meas ac ugf_bank when gain_db=0
+meas ac phase_ugf_bank find phase at=ugf_bank
+let margin = 180 + phase_ugf_bank
+let ugf_mhz = ugf_bank/1e6
+echo "ugf_bank_mhz = $&ugf_mhz"
+echo "phase_margin_bank_deg = $&margin"
+if margin < worst
+  let worst = margin
+end
+alter lbreak_k = 1e-15
+alter cinject_k = 1e-21
+
+* REFERENCE LOOP
+* The square-law loop is a positive-feedback loop, stable while its gain stays below unity
+* at every frequency, so its figure is the peak of the returned gain.
+alter lbreak_r = 1e9
+alter cinject_r = 1
+ac dec 40 1 3g
+let gain = v(ng_reference)/v(mirror_gate)
+let gain_db = db(gain)
+meas ac reference_loop_gain_db find gain_db at=1k
+let reference_loop_peak_db = vecmax(gain_db)
+echo "reference_loop_peak_db = $&reference_loop_peak_db"
 echo "phase_margin_min_deg = $&worst"
 .endc
 .end

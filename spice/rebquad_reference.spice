@@ -1,5 +1,14 @@
 .subckt rebquad_reference avdd avss en ib_dac ib_core
 
+* LOOP
+* The square-law loop closes here, at the gate of the NMOS mirror, so that the stability
+* bench can open it.
+xloop avdd avss en ib_dac ib_core ng ng rebquad_reference_loop
+
+.ends rebquad_reference
+
+.subckt rebquad_reference_loop avdd avss en ib_dac ib_core ng mirror_gate
+
 * ENABLE INVERTER
 * minimum inverter, it drives only clamp and timer gates
 xenp enb en avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
@@ -29,7 +38,7 @@ xr9 r8 sr avss sky130_fd_pr__res_generic_nd w=2 l=40.05
 * NMOS MIRROR AND OUTPUT SINKS
 * 12/12 at about 0.27 V overdrive. The loop ratio xm3:xm4 enters the loop current almost one
 * to one, and xm5 against xm6 enters V_X / V_BS. Larger devices slow the wake past 2 us.
-xm3 pg ng avss avss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm3 pg mirror_gate avss avss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm4 ng ng avss avss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm5 ib_dac ng avss avss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm6 ib_core ng avss avss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -104,4 +113,4 @@ xbin boostb boost avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 * 6/2 gives about three times the 12/12 sink, and its short L keeps nb light
 xbd ib_dac nb avss avss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-.ends rebquad_reference
+.ends rebquad_reference_loop

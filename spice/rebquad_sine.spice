@@ -1,5 +1,14 @@
 .subckt rebquad_sine avdd avss en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3
 
+* BANK DIODE LOOP
+* The cascoded diode of the bias bank closes here, at the diode's gate, so that the
+* stability bench can open it.
+xcore avdd avss en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 bank_g bank_g rebquad_sine_core
+
+.ends rebquad_sine
+
+.subckt rebquad_sine_core avdd avss en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 bank_g diode_gate
+
 * ENABLE
 * minimum inverter, it drives only clamp gates
 xinvp en_b en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
@@ -16,7 +25,7 @@ xheader bank_rail en_b avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29
 * saturated and keeps the feed cascodes saturated under follower A's source at slow_cold.
 * The resistor is the reference's n+ type, so the drop tracks the overdrive.
 * 16 units of 3/4, 0.63 uA each
-xdiode bank_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=59.22 ps=59.22 nf=16
+xdiode bank_d diode_gate bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=59.22 ps=59.22 nf=16
 * cascode unit 4/1 for a low Vsg
 xdiode_casc bank_g ib_core bank_d avdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=77.22 ps=77.22 nf=16
 * 14.3 kohm, 0.14 V at 10 uA
@@ -59,4 +68,4 @@ xclamp_c ib_core en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xclamp_r bank_rail en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xclamp_s common en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 
-.ends rebquad_sine
+.ends rebquad_sine_core

@@ -31,7 +31,8 @@ The extracted column comes from the `signoff run signoff/rebquad.toml` of one ru
 | Output peaks from 3 us after enable | within 1% | 0.006% | 0.018%, slow_cold | met |
 | Reference start, enable to 1% of V(ref_c) | at most 2 us | 1.63 us, slow_cold | 1.81 us, slow_cold | met |
 | Reference start while avdd ramps, en high | at most 2 us | not run | 0.81 us, slow_cold (ramp bench) | met |
-| Loop stability, each follower loop in turn | at least 45 deg | not run | 53.3 deg, fast_hot | met |
+| Loop stability, each loop in turn (two followers, the bank's cascoded diode) | at least 45 deg | not run | 53.3 deg, fast_hot (bank diode 83.5 deg or more) | met |
+| Reference loop, peak returned gain (own row) | at most -3 dB | not run | -4.5 dB, slow_cold (the reference is schematic in every run) | met |
 | Analog power, enabled | at most 600 uW | 545.3 uW | 545.6 uW, tt | met |
 | Analog current, powered down | at most 1 uA | not run | 83 nA, fast_hot (off bench) | met |
 | Output common-mode step (own row) | at most 10 mV | 5.0 mV, fast_hot | 4.9 mV, fast_hot | met |
@@ -95,9 +96,9 @@ Other targets: `make budget` prints the dual-shaper fit, the split of the remain
 
 | Cell | File | Function |
 |---|---|---|
-| rebquad_reference | spice/rebquad_reference.spice | Self-biased pfet_01v8_lvt square-law reference (K = 4, R of res_generic_nd), a start-up leg armed by level through a weak always-on pull-down, and a timed boost of the DAC's line; sinks ib_dac and ib_core (10 uA each at tt) |
+| rebquad_reference | spice/rebquad_reference.spice | Self-biased pfet_01v8_lvt square-law reference (K = 4, R of res_generic_nd), a start-up leg armed by level through a weak always-on pull-down, and a timed boost of the DAC's line; sinks ib_dac and ib_core (10 uA each at tt). The cell closes its loop around the inner subcircuit rebquad_reference_loop, which the stability bench opens |
 | rebquad_dac | spice/rebquad_dac.spice | 7-bit binary lvt current-steering array of 1/8 units with half-LSB cells and one make-before-break driver subcircuit a bit; string tri, R_tri, ref_s, R_phi (41 units in parallel), ref_c, R_bot |
-| rebquad_sine | spice/rebquad_sine.spice | lvt differential pair (tri against ref_s, 368 um^2 a device) and the core's cascoded bias bank, which also gives the sine outputs their sum trims, the cosine constant into c_p and the cosine's feeds through i_cos1 to i_cos3 (drawn) |
+| rebquad_sine | spice/rebquad_sine.spice | lvt differential pair (tri against ref_s, 368 um^2 a device) and the core's cascoded bias bank, which also gives the sine outputs their sum trims, the cosine constant into c_p and the cosine's feeds through i_cos1 to i_cos3 (drawn). The schematic closes the bank diode around the inner subcircuit rebquad_sine_core, which the stability bench opens |
 | rebquad_cosine | spice/rebquad_cosine.spice | Two flipped-voltage followers, (V_r + w)^2 and (V_r - w)^2, whose square devices drain into c_n and whose copies a 20/2 NMOS mirror takes out of c_p, so Vth and the linear term cancel and the output sum is constant; Miller-compensated (drawn) |
 | rebquad_combiner | spice/rebquad_combiner.spice | Sixteen nfet_01v8 switches in triode with make-before-break drivers, four 8.3 kohm res_high_po loads in a common-centroid row (drawn) |
 | rebquad (top) | spice/rebquad.spice | Wires the five cells with estimated wire loads between them; included by the benches |
@@ -125,7 +126,7 @@ The drawn core is layout/rebquad_core.tcl, one Magic script using the kit's devi
 | whole | benches/whole.sp, post benches/whole_post.py | Powered down, en at 1 us, tw = 2^18 (fclk/64), run to 24 us with the logic in Verilator through d_cosim; 256 mid-interval samples of the last four periods give the sine SFDR (DC bin included), peak, phase and amplitude of cosine against sine, clipping and the common-mode step of each pair; settling of every crest from 3 us after en; the largest output while waking; V(ref_c) start-up; tau of tri against ref_s; avdd power |
 | off | benches/off.sp | avdd current with en low, averaged after a transient |
 | ramp | benches/ramp.sp | en held high while avdd ramps from 0 V in 10 us, then dips to 0.6 V: start of the reference after each |
-| stability | benches/stability.sp | Each cosine follower loop opened in turn at its shunt gate, the other closed, at codes 0 and 127; phase margins and the worst |
+| stability | benches/stability.sp | Each cosine follower loop opened in turn at its shunt gate, the other closed, at codes 0 and 127, the bias bank's cascoded diode opened at the diode's gate, and the reference's positive-feedback loop opened at its mirror gate; phase margins and the worst, and the reference loop's peak gain |
 | dac_step | benches/blocks/dac_step.sp | DAC INL and DNL over all 128 codes with the string |
 | bias_ratio | benches/blocks/bias_ratio.sp | Operating point of the reference and DAC: the current ratios that set V_X / V_BS, for the mismatch rows |
 | shaper_dc | benches/blocks/shaper_dc.sp | Both shapers' DC transfer at 16 codes, biased from the reference and driven from the DAC: fitted alpha/gamma, beta, delta and phi |
@@ -146,7 +147,7 @@ Everything not met or not built stands in `signoff/pending`, which CI prints, ea
 - The cosine curvature delta and the ratio alpha/gamma drift with the corner (delta from -3.0% to +5.7%), so the sine SFDR at slow_cold and fast_hot is 42 to 43.5 dBc rather than the 44 dBc we aimed for, and the core's static transfer misses the shaper share of the margin at both corners.
 - The shaper's mismatch is about three times its budget a sigma. The mismatch run still holds 41.3 dBc in its worst sample, but an extracted netlist can draw other samples, so this is not a margin.
 - The wake overshoot reaches 1.225 at slow_cold, and the step residue at 31 ns is about twice its row.
-- The reference's own loop and the bias bank's cascoded diode are not opened by the stability bench, which builds its two follower loops from the cosine's schematic follower subcircuit while the rest of the IP is simulated as in the sign-off.
+- The stability bench builds its loops from schematic subcircuits (the cosine's follower, the sine cell's core with the bank diode, the reference's loop), while the rest of the IP is simulated as in the sign-off. The bank diode is opened in a second sine core biased from a second reference, with its outputs into avss.
 - The model starts settled when en rises, so its records say nothing of the wake. Its residue shares are fitted at 8-code steps, so the sweep's SFDR above about 300 kHz, where steps reach 32 to 128 codes, is an extrapolation (doc/sweep.csv). Its THD at fclk/64 is 0.72%, above the 0.3% stretch row.
 
 The crossing runs (`make crossings`, doc/crossings.md, schematic) keep every block working at ss with 1.98 V and -40 C, ff with 1.62 V and 85 C, and both crossings of passives against transistors, with the sine SFDR at 41.1 dBc or more. The wake overshoot exceeds 1.2 at both ss crossings, which is listed.
