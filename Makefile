@@ -5,7 +5,7 @@ CONFIG := signoff/rebquad.toml
 PDK_ROOT ?= /opt/pdk
 CORE   := rebquad_sine rebquad_cosine rebquad_combiner
 
-.PHONY: all setup logic test budget whole off signoff layout extract pictures crossings sweep flow datasheet clean
+.PHONY: all setup logic test budget whole off signoff layout extract pictures crossings sweep flow datasheet yield clean
 
 all: logic extract
 
@@ -49,6 +49,22 @@ crossings: logic
 # and doc/sfdr_sweep.png, failures included.
 sweep: logic extract
 	$(PYTHON) benches/sweep.py
+
+# MISMATCH YIELD, OUTSIDE CI
+# The whole bench over fixed-seed mismatch samples at the two extreme corners, one
+# corner after the other; writes doc/yield.md.
+YIELD_CORNERS ?= slow_cold fast_hot
+YIELD_SAMPLES ?= 30
+YIELD_JOBS    ?= 8
+yield: logic extract
+	for corner in $(YIELD_CORNERS); do \
+	    rm -rf $(BUILD)/yield/$$corner; \
+	    signoff sim $(CONFIG) whole --corner $$corner --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) \
+	        --out $(BUILD)/yield/$$corner | tee $(BUILD)/yield_$$corner.log; \
+	done
+	PYTHONPATH=python $(PYTHON) -m rebquad.yieldrun --samples $(YIELD_SAMPLES) --commit "$$(git rev-parse --short HEAD)" \
+	    --command "make yield YIELD_SAMPLES=$(YIELD_SAMPLES)" $(foreach corner,$(YIELD_CORNERS),$(corner)=$(BUILD)/yield/$(corner)) \
+	    > doc/yield.md.new && mv doc/yield.md.new doc/yield.md
 
 # LOGIC FLOW ALONE
 flow:

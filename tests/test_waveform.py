@@ -10,20 +10,64 @@ CYCLES = 4
 ANGLE = 2 * np.pi * CYCLES * (np.arange(N) + 0.25) / N
 
 
-def test_clean_sine_has_no_clipping():
-    # a quarter-sample phase offset leaves the top sample 0.03 % below the crest
-    assert abs(clip_pct(0.25 * np.sin(ANGLE) + 0.6, CYCLES)) < 0.05
+def folded_record(step=0.0, top=1.0, bottom=1.0, shift=48, sign=1.0):
+    """Samples on the fold's states, the crest shaper's octants (sel set) scaled by 1 + step
+    and that shaper's crests cut to top and bottom of its own amplitude."""
+    state = (np.arange(N) + shift) % 64
+    octant = state // 8
+    crest_shaper = ((octant >> 1) ^ octant) & 1 == 1
+    gain = np.where(crest_shaper, 1.0 + step, 1.0)
+    value = gain * np.sin(2 * np.pi * state / 64 + 0.003)
+    value = np.clip(value, -bottom * gain, top * gain)
+    return 0.6 + sign * 0.25 * value
 
 
-@pytest.mark.parametrize("top, bottom, expected", [(0.9, 1.0, 10.0), (1.0, 0.8, 20.0)])
-def test_clipping_takes_the_worse_polarity(top, bottom, expected):
-    record = np.clip(np.sin(ANGLE), -bottom, top)
-    assert clip_pct(record, CYCLES) == pytest.approx(expected, abs=0.05)
+def test_clean_folded_sine_has_no_clipping():
+    assert abs(clip_pct(folded_record(), CYCLES)) < 0.01
 
 
-def test_clipping_fails_on_flat_record():
+@pytest.mark.parametrize("step", [0.0175, -0.0175])
+def test_gain_step_between_shapers_reads_no_clipping(step):
+    assert abs(clip_pct(folded_record(step=step), CYCLES)) < 0.05
+
+
+@pytest.mark.parametrize("step", [0.0175, 0.0, -0.0175])
+@pytest.mark.parametrize("compression", [0.01, 0.02, 0.04])
+def test_compression_reads_through_a_gain_step(step, compression):
+    record = folded_record(step=step, top=1.0 - compression, bottom=1.0 - compression)
+    assert clip_pct(record, CYCLES) == pytest.approx(100 * compression, abs=0.05)
+
+
+@pytest.mark.parametrize("top, bottom", [(0.97, 0.99), (0.99, 0.97)])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_clipping_takes_the_worse_polarity(top, bottom, sign):
+    record = folded_record(step=0.0175, top=top, bottom=bottom, sign=sign)
+    assert clip_pct(record, CYCLES) == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("shift", [0, 13, 48])
+def test_clipping_at_any_start_state(shift):
+    record = folded_record(step=-0.0175, top=0.98, shift=shift)
+    assert clip_pct(record, CYCLES) == pytest.approx(2.0, abs=0.05)
+
+
+def test_clipping_fails_off_the_fold_states():
+    # half a sample of phase puts every sample between two states
+    state = np.arange(N) + 0.5
     with pytest.raises(MeasurementError):
-        clip_pct(np.zeros(N), CYCLES)
+        clip_pct(np.sin(2 * np.pi * state / 64), CYCLES)
+
+
+@pytest.mark.parametrize("record, cycles", [
+    (np.zeros(N), CYCLES),
+    (np.sin(2 * np.pi * np.arange(240) / 60), CYCLES),
+    (np.where(np.arange(N) == 7, np.nan, np.sin(2 * np.pi * np.arange(N) / 64)), CYCLES),
+    ([], CYCLES),
+    (np.sin(2 * np.pi * np.arange(N) / 64), 4.0),
+])
+def test_clipping_fails_on_garbled_record(record, cycles):
+    with pytest.raises(MeasurementError):
+        clip_pct(record, cycles)
 
 
 def test_settling_of_exponential_envelope():

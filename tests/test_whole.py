@@ -12,7 +12,8 @@ ENABLE = 1e-6
 STOP = 24.01e-6
 
 
-def synthetic_table(gain_cos=1.0, cos_sign=1.0, ref_tau=0.3e-6, tri_tau=3e-9, swap=False, wake_tau=0.2e-6):
+def synthetic_table(gain_cos=1.0, cos_sign=1.0, ref_tau=0.3e-6, tri_tau=3e-9, swap=False, wake_tau=0.2e-6,
+                    crest_gain=1.0, crest_cut=np.inf):
     """A record like the whole bench's: ideal dual shaper stepping each clock."""
     time = np.arange(0.0, STOP, 0.25e-9)
     edges = TCLK / 2 + TCLK * np.arange(int(STOP / TCLK) + 1)
@@ -21,6 +22,10 @@ def synthetic_table(gain_cos=1.0, cos_sign=1.0, ref_tau=0.3e-6, tri_tau=3e-9, sw
     count = np.where(running & (step >= 0), step - int(np.ceil((ENABLE - TCLK / 2) / TCLK)) + 1, 0)
     theta = 2 * np.pi * (count % 64) / 64 + np.pi / 1024
     sin_out, cos_out = shaper.octant_outputs(theta)
+    # the sine's crests come from the cosine shaper wherever the logic sets sel
+    octant = (count % 64) // 8
+    sel = ((octant >> 1) ^ octant) & 1 == 1
+    sin_out = np.where(sel, crest_gain * np.clip(sin_out, -crest_cut, crest_cut), sin_out)
     if swap:
         sin_out, cos_out = cos_out, sin_out
     envelope = np.where(time > ENABLE, 1 - np.exp(-(time - ENABLE) / wake_tau), 0.0)
@@ -53,6 +58,22 @@ def test_ideal_record_gives_the_fit_figures():
     assert result["ref_start_us"] == pytest.approx(0.3 * np.log(100), abs=0.07)
     assert result["tri_tau_ns"] == pytest.approx(3.0, rel=0.05)
     assert abs(result["clip_pct"]) < 0.5
+
+
+@pytest.mark.parametrize("crest_gain", [1.0175, 0.9825])
+def test_clipping_reads_through_the_shapers_gain_step(crest_gain):
+    assert abs(figures(synthetic_table(crest_gain=crest_gain), PARAMETERS)["clip_pct"]) < 0.1
+    result = figures(synthetic_table(crest_gain=crest_gain, crest_cut=0.98), PARAMETERS)
+    assert result["clip_pct"] == pytest.approx(2.0, abs=0.1)
+
+
+def test_largest_spur_order():
+    # the ideal fold's largest spur at fclk/64 is the eleventh harmonic
+    assert figures(synthetic_table(), PARAMETERS)["sine_spur_order"] == 11.0
+    table = synthetic_table()
+    for name, sign in (("v(sin_p)", 1.0), ("v(sin_n)", -1.0)):
+        table[name] = table[name] + sign * 0.01 * np.sin(2 * np.pi * 2 * table["time"] / (64 * TCLK))
+    assert figures(table, PARAMETERS)["sine_spur_order"] == 2.0
 
 
 def test_cosine_sign_and_gain_show():

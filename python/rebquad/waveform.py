@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from rebquad.spectrum import MeasurementError, checked_record
+from rebquad.spectrum import MeasurementError, analyse, checked_record
 
 
 def _checked_trace(time, value):
@@ -17,29 +17,59 @@ def _checked_trace(time, value):
     return time, value
 
 
-def fitted_sine(samples, cycles, below=0.5):
-    """Least-squares sine (offset, amplitude) fitted to the samples below a share of full scale."""
+OCTANTS = 8
+AWAY_FROM_CREST = np.radians(25.0)
+
+
+def phase_states(samples, cycles):
+    """Phase state (0 to steps - 1) of each sample, the sine's rising zero crossing at state 0.
+
+    The record must sit on the states of the octant fold, so the fundamental's
+    phase is rounded to a whole sample.
+    """
     record = checked_record(samples, cycles)
-    angle = 2.0 * np.pi * cycles * np.arange(record.size) / record.size
-    full_scale = 0.5 * (np.max(record) - np.min(record))
-    if full_scale <= 0.0:
-        raise MeasurementError("record is flat")
-    centre = 0.5 * (np.max(record) + np.min(record))
-    keep = np.abs(record - centre) < below * full_scale
-    if np.count_nonzero(keep) < 6:
-        raise MeasurementError("too few samples below half of full scale to fit a sine")
-    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])[keep]
-    (a, b, offset), *_ = np.linalg.lstsq(basis, record[keep], rcond=None)
-    return float(offset), float(np.hypot(a, b))
+    steps = record.size // cycles
+    if record.size % cycles or steps % OCTANTS:
+        raise MeasurementError("a period must hold a whole multiple of 8 samples")
+    # x[n] = A cos(2 pi n / steps + phase) = A sin(2 pi (n + shift) / steps)
+    shift = (np.radians(analyse(record, cycles).phase_deg) + np.pi / 2) * steps / (2 * np.pi)
+    whole = int(np.round(shift))
+    if abs(shift - whole) > 0.25:
+        raise MeasurementError("samples do not sit on the phase states of the octant fold")
+    return (np.arange(record.size) + whole) % steps, steps
 
 
 def clip_pct(samples, cycles):
-    """Compression of the peaks against a sine fitted away from them, worse polarity, percent."""
+    """Compression of the sine's crests, worst crest, percent.
+
+    Each crest is compared with a sine fitted to samples of the shaper that draws
+    the crests (octants 1, 2, 5 and 6, where sel = o1 ^ o0 is set), taken 25 deg or
+    more from the crest, so a gain step between the two shapers reads as nothing.
+    """
     record = checked_record(samples, cycles)
-    offset, amplitude = fitted_sine(record, cycles)
-    top = (np.max(record) - offset) / amplitude
-    bottom = (offset - np.min(record)) / amplitude
-    return float(100.0 * (1.0 - min(top, bottom)))
+    state, steps = phase_states(record, cycles)
+    octant = state // (steps // OCTANTS)
+    crest_shaper = ((octant >> 1) ^ octant) & 1 == 1
+    angle = 2 * np.pi * state / steps
+    from_crest = np.abs(np.mod(angle, np.pi) - np.pi / 2)
+
+    # FIT AWAY FROM THE CRESTS
+    away = crest_shaper & (from_crest >= AWAY_FROM_CREST - 1e-9)
+    top = np.sin(angle) > 0
+    if np.count_nonzero(away & top) < 3 or np.count_nonzero(away & ~top) < 3:
+        raise MeasurementError("too few samples of the crest shaper away from the crests")
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (a, b, offset), *_ = np.linalg.lstsq(basis[away], record[away], rcond=None)
+    if np.hypot(a, b) <= 0.0:
+        raise MeasurementError("record is flat")
+
+    # EACH CREST AGAINST THE FIT
+    crest = from_crest < 1e-9
+    expected = basis[crest] @ np.array([a, b, offset]) - offset
+    measured = record[crest] - offset
+    if np.any(expected * np.sign(np.sin(angle[crest])) <= 0.0):
+        raise MeasurementError("fitted sine has no crest where the fold puts it")
+    return float(100.0 * np.max(1.0 - measured / expected))
 
 
 def crest_peaks(samples, per_period, first_crest, centre=0.0, window=2):

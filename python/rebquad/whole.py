@@ -76,6 +76,7 @@ def figures(table, parameters):
         "amplitude_mismatch_pct": amplitude_mismatch_pct(sine, cosine, PERIODS),
         "clip_pct": clip_pct(sine, PERIODS),
         "sine_thd_pct": spectrum.thd_pct,
+        "sine_spur_order": spectrum.worst_bin / PERIODS,
         "sine_peak_mv": 1e3 * spectrum.amplitude,
     }
 
