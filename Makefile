@@ -1,5 +1,10 @@
-PYTHON ?= python3
 BUILD  := build
+VENV   := $(BUILD)/venv
+# The Python packages live in a virtual environment under build/ (`make setup`), because
+# Debian's python3 is externally managed. Its bin comes first on PATH for every recipe, so
+# signoff's post scripts and command benches find the same python3.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON ?= python3
 LOGIC  := $(BUILD)/logic
 CONFIG := signoff/rebquad.toml
 PDK_ROOT ?= /opt/pdk
@@ -22,7 +27,8 @@ $(LOGIC)/rebquad_cosim.so: rtl/rebquad_cosim.v rtl/rebquad_logic.sv
 
 # SET-UP
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # TESTS
 test:
@@ -71,11 +77,13 @@ flow:
 	flow/run.sh $(BUILD)/flow
 
 # DATASHEET
-# From the last sign-off run of $(CONFIG); RUN names it in the sheet.
+# From the last sign-off run of $(CONFIG). RUN names it in the sheet, or, with LOG set to the
+# console log of the .ci/run that made it, the commit and verdict are read from that log.
 SIGNOFF_RUN := $(BUILD)/signoff/rebquad
 RUN ?= the sign-off run of $(CONFIG) on the sources of commit $(shell git rev-parse --short HEAD 2>/dev/null)
+LOG ?=
 datasheet:
-	PYTHONPATH=python $(PYTHON) -m rebquad.datasheet doc/datasheet_template.md $(SIGNOFF_RUN) \
+	PYTHONPATH=python $(PYTHON) -m rebquad.datasheet $(if $(LOG),--log $(LOG)) doc/datasheet_template.md $(SIGNOFF_RUN) \
 	    $(CONFIG),signoff/rebquad.limits.toml doc/sweep.csv "$(RUN)" doc/datasheet.md
 	$(PYTHON) benches/plot_spectrum.py $(SIGNOFF_RUN)/spec/whole/tt doc/whole_spectrum_tt.png
 	$(PYTHON) benches/plot_wake.py $(SIGNOFF_RUN)/spec/whole/tt doc/wake_tt.png

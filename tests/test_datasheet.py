@@ -84,3 +84,46 @@ def test_sweep_table_finds_the_least_sfdr_and_lists_a_failure(tmp_path):
     assert "| tt | 3 | 47.5 | 1953 | 55.0 |" in table
     assert "| slow_cold | 2 | 44.0 | 3906 | 46.0 |" in table
     assert "| fast_hot | failed |" in table
+
+
+# RUN LABEL
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+
+@pytest.mark.parametrize("configuration, outcome", [
+    ("signoff/rebquad.toml", "SIGNOFF OPEN, not signed off"),
+    ("signoff/rebquad_core.toml", "SIGNOFF FAIL, not signed off"),
+])
+def test_run_label_reads_each_verdict_through_make_chatter(configuration, outcome):
+    label = datasheet.run_label(CASES / "ci_make_chatter.log", configuration)
+    assert label == f"the sign-off run of {configuration} by .ci/run on commit e13ee68 ({outcome})"
+    assert "/work" not in label and "make" not in label
+
+
+def edited_log(tmp_path, old, new):
+    path = tmp_path / "ci.log"
+    path.write_text((CASES / "ci_make_chatter.log").read_text().replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new", [
+    ("ci: commit e13ee68\n", ""),
+    ("ci: commit e13ee68\n", "ci: commit e13ee68\nci: commit 074988a\n"),
+    ("ci: signoff run signoff/rebquad.toml\n", ""),
+    ("SIGNOFF OPEN rebquad (", "partial line rebquad ("),
+    ("SIGNOFF OPEN rebquad (", "SIGNOFF OPEN rebquad_core ("),
+    ("SIGNOFF OPEN rebquad (", "SIGNOFF MAYBE rebquad ("),
+])
+def test_run_label_fails_on_missing_or_garbled_log(tmp_path, old, new):
+    with pytest.raises(MeasurementError):
+        datasheet.run_label(edited_log(tmp_path, old, new), "signoff/rebquad.toml")
+    with pytest.raises(MeasurementError):
+        datasheet.run_label(tmp_path / "none.log", "signoff/rebquad.toml")
+
+
+def test_sheet_names_the_run_from_the_log(tmp_path):
+    template = tmp_path / "template.md"
+    template.write_text("Figures in this sheet come from {{run}}.\n")
+    with pytest.raises(MeasurementError):
+        datasheet.write(template, tmp_path, ["signoff/rebquad.toml"], tmp_path / "sweep.csv", "unused",
+                        tmp_path / "sheet.md", log=tmp_path / "none.log")

@@ -1,6 +1,7 @@
 """Datasheet values that the benches divide by, and the datasheet's tables from a sign-off run."""
 
 import csv
+import re
 import statistics
 import sys
 import tomllib
@@ -191,8 +192,48 @@ def sweep_rows(path):
     return "\n".join(table)
 
 
+# RUN LABEL FROM THE CI LOG
+MAKE_CHATTER = re.compile(r"^make(\[\d+\])?: ")
+COMMIT = re.compile(r"^ci: commit ([0-9a-f]{7,40})$")
+VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|FAIL|ERROR|PARTIAL) (\S+)(?: \(([^)]*)\))?")
+
+
+def run_label(log, configuration):
+    """Names the sign-off run of one configuration in a console log of .ci/run, with its verdict."""
+    path = Path(log)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    lines = [line.rstrip() for line in path.read_text(errors="replace").splitlines()]
+    lines = [line for line in lines if not MAKE_CHATTER.match(line)]
+    commits = {match.group(1) for match in map(COMMIT.match, lines) if match}
+    if len(commits) != 1:
+        raise MeasurementError(f"{path} must name exactly one commit on a 'ci: commit' line")
+    start = f"ci: signoff run {configuration}"
+    if start not in lines:
+        raise MeasurementError(f"{path} holds no sign-off run of {configuration}")
+
+    verdict = None
+    for line in lines[lines.index(start) + 1:]:
+        if line.startswith("ci: "):
+            break
+        if line.startswith("SIGNOFF"):
+            verdict = VERDICT.match(line)
+            if not verdict:
+                raise MeasurementError(f"{path}: unreadable verdict '{line}'")
+            break
+    if verdict is None:
+        raise MeasurementError(f"{path}: the sign-off run of {configuration} has no verdict")
+    if verdict.group(2) != Path(configuration).stem:
+        raise MeasurementError(f"{path}: the verdict after {start} names {verdict.group(2)}")
+
+    outcome = f"SIGNOFF {verdict.group(1)}" + (f", {verdict.group(3)}" if verdict.group(3) else "")
+    return f"the sign-off run of {configuration} by .ci/run on commit {commits.pop()} ({outcome})"
+
+
 # DATASHEET
-def write(template, run, configuration, sweep, label, output):
+def write(template, run, configuration, sweep, label, output, log=None):
+    if log is not None:
+        label = run_label(log, configuration[0])
     values = read_values(Path(run) / "spec" / "values.csv")
     power, power_source = corner_rows(values, run, configuration)
     fields = {
@@ -213,13 +254,16 @@ def write(template, run, configuration, sweep, label, output):
 
 
 def main(arguments):
+    log = None
+    if arguments[:1] == ["--log"] and len(arguments) > 1:
+        log, arguments = arguments[1], arguments[2:]
     if len(arguments) != 6:
-        print("usage: python3 -m rebquad.datasheet TEMPLATE RUN_FOLDER CONFIG,LIMITS SWEEP_CSV LABEL OUTPUT",
-              file=sys.stderr)
+        print("usage: python3 -m rebquad.datasheet [--log CI_LOG] TEMPLATE RUN_FOLDER CONFIG,LIMITS SWEEP_CSV "
+              "LABEL OUTPUT", file=sys.stderr)
         return 2
     template, run, configuration, sweep, label, output = arguments
     try:
-        write(template, run, configuration.split(","), sweep, label, output)
+        write(template, run, configuration.split(","), sweep, label, output, log)
     except MeasurementError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
