@@ -10,7 +10,7 @@ CONFIG := signoff/rebquad.toml
 PDK_ROOT ?= /opt/pdk
 CORE   := rebquad_sine rebquad_cosine rebquad_combiner
 
-.PHONY: all setup logic test budget whole off signoff layout extract pictures crossings sweep flow datasheet yield clean
+.PHONY: all setup logic test budget whole off signoff layout extract pictures crossings sweep flow datasheet yield yield_report clean
 
 all: logic extract
 
@@ -58,7 +58,9 @@ sweep: logic extract
 
 # MISMATCH YIELD, OUTSIDE CI
 # The whole bench over fixed-seed mismatch samples at the two extreme corners, one
-# corner after the other; writes doc/yield.md.
+# corner after the other on all cores, then doc/yield.md from their figures. A sample under
+# a row's limit is what the run is for, so signoff's status does not stop it, and the report
+# fails instead on any sample whose figures are missing.
 YIELD_CORNERS ?= slow_cold fast_hot
 YIELD_SAMPLES ?= 30
 YIELD_JOBS    ?= 8
@@ -66,11 +68,14 @@ yield: logic extract
 	for corner in $(YIELD_CORNERS); do \
 	    rm -rf $(BUILD)/yield/$$corner; \
 	    signoff sim $(CONFIG) whole --corner $$corner --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) \
-	        --out $(BUILD)/yield/$$corner | tee $(BUILD)/yield_$$corner.log; \
+	        --out $(BUILD)/yield/$$corner || true; \
 	done
-	PYTHONPATH=python $(PYTHON) -m rebquad.yieldrun --samples $(YIELD_SAMPLES) --commit "$$(git rev-parse --short HEAD)" \
-	    --command "make yield YIELD_SAMPLES=$(YIELD_SAMPLES)" $(foreach corner,$(YIELD_CORNERS),$(corner)=$(BUILD)/yield/$(corner)) \
-	    > doc/yield.md.new && mv doc/yield.md.new doc/yield.md
+	$(MAKE) yield_report
+
+yield_report:
+	$(PYTHON) benches/yield_report.py --samples $(YIELD_SAMPLES) --commit $$(git rev-parse --short HEAD) \
+	    --command "make yield YIELD_SAMPLES=$(YIELD_SAMPLES) YIELD_CORNERS='$(YIELD_CORNERS)'" \
+	    --output doc/yield.md $(foreach corner,$(YIELD_CORNERS),$(corner)=$(BUILD)/yield/$(corner))
 
 # LOGIC FLOW ALONE
 flow:

@@ -38,6 +38,14 @@ def test_compression_reads_through_a_gain_step(step, compression):
     assert clip_pct(record, CYCLES) == pytest.approx(100 * compression, abs=0.05)
 
 
+@pytest.mark.parametrize("residue", [0.03, -0.03])
+def test_swap_residue_on_the_first_sample_does_not_count(residue):
+    record = folded_record(top=0.98, bottom=0.98)
+    state = (np.arange(N) + 48) % 64
+    record[(state == 8) | (state == 40)] += residue * 0.25
+    assert clip_pct(record, CYCLES) == pytest.approx(2.0, abs=0.05)
+
+
 @pytest.mark.parametrize("top, bottom", [(0.97, 0.99), (0.99, 0.97)])
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_clipping_takes_the_worse_polarity(top, bottom, sign):

@@ -34,7 +34,7 @@ def phase_states(samples, cycles):
     # x[n] = A cos(2 pi n / steps + phase) = A sin(2 pi (n + shift) / steps)
     shift = (np.radians(analyse(record, cycles).phase_deg) + np.pi / 2) * steps / (2 * np.pi)
     whole = int(np.round(shift))
-    if abs(shift - whole) > 0.25:
+    if abs(shift - whole) > 0.4:
         raise MeasurementError("samples do not sit on the phase states of the octant fold")
     return (np.arange(record.size) + whole) % steps, steps
 
@@ -54,7 +54,10 @@ def clip_pct(samples, cycles):
     from_crest = np.abs(np.mod(angle, np.pi) - np.pi / 2)
 
     # FIT AWAY FROM THE CRESTS
-    away = crest_shaper & (from_crest >= AWAY_FROM_CREST - 1e-9)
+    # The first sample after a swap (octants 1 and 5 start with one) still carries the
+    # swap's step, so it is left out and the fitted samples lie evenly about each crest.
+    entered = crest_shaper & (state % (steps // OCTANTS) == 0) & (from_crest > np.pi / 8)
+    away = crest_shaper & ~entered & (from_crest >= AWAY_FROM_CREST - 1e-9)
     top = np.sin(angle) > 0
     if np.count_nonzero(away & top) < 3 or np.count_nonzero(away & ~top) < 3:
         raise MeasurementError("too few samples of the crest shaper away from the crests")

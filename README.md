@@ -74,9 +74,11 @@ The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Mag
 Set-up, on a fresh machine:
 
 ```
-make setup      # Python packages (numpy, pytest, matplotlib)
+make setup      # Python packages (numpy, pytest, matplotlib) into the virtual environment build/venv
 make            # the logic's d_cosim library (Verilator), the core's GDS (Magic) and its extracted netlist
 ```
+
+Debian's python3 is externally managed (PEP 668), so `make setup` installs the packages into a virtual environment under build/ (`python3 -m venv` needs the apt package python3-venv). The Makefile puts build/venv/bin first on PATH for every target, so the tests and signoff's post scripts and command benches all use it. To run `signoff` by hand, put build/venv/bin first on PATH yourself. `make clean` removes the environment with the rest of build/, so run `make setup` again after it, as `.ci/run` does.
 
 Main job, the whole circuit at typical with its spectrum (figures on the terminal, spectrum in `build/whole_spectrum.png`):
 
@@ -90,7 +92,7 @@ Tests (the measurement code, the dual-shaper fit, the finger merge, the model's 
 make test
 ```
 
-Other targets: `make budget` prints the dual-shaper fit, the split of the remaining spur margin and the hand estimate of the string's ratio errors; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make pictures` redraws the layout pictures; `make signoff` runs both configurations; `make sweep` runs the model bench at each corner and the model over 36 tuning words (outside CI, writes doc/sweep.csv and doc/sfdr_sweep.png); `make flow` runs the logic's OpenROAD flow into build/flow; `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run and doc/sweep.csv. `.ci/run` builds everything from source, runs the tests, runs `signoff run` on signoff/rebquad.toml (every row of the specification, kind models, with the drawn core simulated from its extracted netlist) and signoff/rebquad_core.toml (the drawn core alone, kind analog: DRC, LVS, extraction and its static transfer), and prints `signoff/pending`.
+Other targets: `make budget` prints the dual-shaper fit, the split of the remaining spur margin and the hand estimate of the string's ratio errors; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make pictures` redraws the layout pictures; `make signoff` runs both configurations; `make sweep` runs the model bench at each corner and the model over 36 tuning words (outside CI, writes doc/sweep.csv and doc/sfdr_sweep.png); `make flow` runs the logic's OpenROAD flow into build/flow; `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run and doc/sweep.csv (with `LOG=` the console log of the `.ci/run` that made the run, the sheet names that run's commit and verdict); `make yield` runs the whole bench over 30 fixed-seed mismatch samples at slow_cold and then at fast_hot on all cores (outside CI, about 10 minutes of the 8 cores a corner) and writes doc/yield.md with each corner's worst sample, the mean and sigma of the largest spur, the samples under 40 dBc and the harmonic that limits each sample. `.ci/run` builds everything from source, runs the tests, runs `signoff run` on signoff/rebquad.toml (every row of the specification, kind models, with the drawn core simulated from its extracted netlist) and signoff/rebquad_core.toml (the drawn core alone, kind analog: DRC, LVS, extraction and its static transfer), and prints `signoff/pending`.
 
 ## Blocks
 
