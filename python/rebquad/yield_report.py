@@ -108,9 +108,9 @@ def report(corners, command, commit):
         "# Mismatch yield of the sine SFDR",
         "",
         "We run the whole bench (tw = 2^18, fclk/64, logic in Verilator) over fixed-seed mismatch samples at the "
-        "extreme corners, one corner after the other. The largest spur of each sample is 10^(-SFDR/20) of the "
-        f"fundamental, and its mean and sigma are taken over the samples. The floor is the specification's "
-        f"{FLOOR_DBC:g} dBc at every corner.",
+        "two extreme corners. Each sample's largest spur is 10^(-SFDR/20) of the fundamental, and the table gives "
+        f"its mean and sigma over the samples. Samples are counted against {FLOOR_DBC:g} dBc, the specification's "
+        "floor at every corner (its mismatch row asks 38 dBc at tt).",
         "",
         "| Corner | Netlist | Samples | Worst SFDR (sample) | Spur mean | Spur sigma | Under 40 dBc | Largest spur (samples) |",
         "|---|---|---|---|---|---|---|---|",

@@ -69,7 +69,7 @@ The kit's res_generic_nd has no mismatch in its model, so the string's ratios ar
 
 ## Set-up and use
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the flow of the logic), GNU make and a C++ compiler, Python 3 with pip, the SKY130 kit (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification and extracts the drawn core. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; while rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Magic, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the flow of the logic), GNU make and a C++ compiler, Python 3 with its venv module (the apt package python3-venv on Debian), the SKY130 kit (sky130A) under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification and extracts the drawn core. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; while rows or parts stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 Set-up, on a fresh machine:
 
@@ -92,7 +92,7 @@ Tests (the measurement code, the dual-shaper fit, the finger merge, the model's 
 make test
 ```
 
-Other targets: `make budget` prints the dual-shaper fit, the split of the remaining spur margin and the hand estimate of the string's ratio errors; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make pictures` redraws the layout pictures; `make signoff` runs both configurations; `make sweep` runs the model bench at each corner and the model over 36 tuning words (outside CI, writes doc/sweep.csv and doc/sfdr_sweep.png); `make flow` runs the logic's OpenROAD flow into build/flow; `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run and doc/sweep.csv (with `LOG=` the console log of the `.ci/run` that made the run, the sheet names that run's commit and verdict); `make yield` runs the whole bench over 30 fixed-seed mismatch samples at slow_cold and then at fast_hot on all cores (outside CI, about 10 minutes of the 8 cores a corner) and writes doc/yield.md with each corner's worst sample, the mean and sigma of the largest spur, the samples under 40 dBc and the harmonic that limits each sample. `.ci/run` builds everything from source, runs the tests, runs `signoff run` on signoff/rebquad.toml (every row of the specification, kind models, with the drawn core simulated from its extracted netlist) and signoff/rebquad_core.toml (the drawn core alone, kind analog: DRC, LVS, extraction and its static transfer), and prints `signoff/pending`.
+Other targets: `make budget` prints the dual-shaper fit, the split of the remaining spur margin and the hand estimate of the string's ratio errors; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make pictures` redraws the layout pictures; `make signoff` runs both configurations; `make sweep` runs the model bench at each corner and the model over 36 tuning words (outside CI, writes doc/sweep.csv and doc/sfdr_sweep.png); `make flow` runs the logic's OpenROAD flow into build/flow; `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run and doc/sweep.csv (with `LOG=` the console log of the `.ci/run` that made the run, the sheet names that run's commit and verdict); `make yield` runs the whole bench over 30 fixed-seed mismatch samples at slow_cold and then at fast_hot on all cores (outside CI) and writes doc/yield.md with each corner's worst sample, the mean and sigma of the largest spur, the samples under 40 dBc and the harmonic that limits each sample. `.ci/run` builds everything from source, runs the tests, runs `signoff run` on signoff/rebquad.toml (every row of the specification, kind models, with the drawn core simulated from its extracted netlist) and signoff/rebquad_core.toml (the drawn core alone, kind analog: DRC, LVS, extraction and its static transfer), and prints `signoff/pending`.
 
 ## Blocks
 
