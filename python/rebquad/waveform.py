@@ -34,6 +34,8 @@ def phase_states(samples, cycles):
     # x[n] = A cos(2 pi n / steps + phase) = A sin(2 pi (n + shift) / steps)
     shift = (np.radians(analyse(record, cycles).phase_deg) + np.pi / 2) * steps / (2 * np.pi)
     whole = int(np.round(shift))
+    # The outputs settle with a lag (0.15 sample in the whole bench at slow_cold), so up
+    # to 0.4 sample is taken before the states count as unknown.
     if abs(shift - whole) > 0.4:
         raise MeasurementError("samples do not sit on the phase states of the octant fold")
     return (np.arange(record.size) + whole) % steps, steps
