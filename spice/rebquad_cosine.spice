@@ -1,5 +1,13 @@
 .subckt rebquad_cosine avdd avss en i_cos1 i_cos2 i_cos3 tri ref_c c_p c_n
 
+* FOLLOWER LOOPS
+* Each follower loop closes here, at its shunt gate, so that the stability bench can open it.
+xcore avdd avss en i_cos1 i_cos2 i_cos3 tri ref_c c_p c_n drain_a drain_a drain_b drain_b rebquad_cosine_core
+
+.ends rebquad_cosine
+
+.subckt rebquad_cosine_core avdd avss en i_cos1 i_cos2 i_cos3 tri ref_c c_p c_n drain_a shunt_a drain_b shunt_b
+
 * ENABLE
 * minimum inverter, it drives only clamp gates
 xinvp en_b en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
@@ -13,8 +21,8 @@ xsink_diode i_cos1 i_cos1 avss avss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=
 * A holds i_cos2 at V(tri) + |Vth| + V_r and squares with its gate on ref_c. B holds i_cos3
 * at V(ref_c) + |Vth| + V_r and squares with its gate on tri. Each square device has a copy
 * on the same source and gate, whose drain feeds the complement mirror.
-xfollower_a avdd avss i_cos2 drain_a drain_a tri ref_c c_n copy i_cos1 rebquad_cosine_follower
-xfollower_b avdd avss i_cos3 drain_b drain_b ref_c tri c_n copy i_cos1 rebquad_cosine_follower
+xfollower_a avdd avss i_cos2 drain_a shunt_a tri ref_c c_n copy i_cos1 rebquad_cosine_follower
+xfollower_b avdd avss i_cos3 drain_b shunt_b ref_c tri c_n copy i_cos1 rebquad_cosine_follower
 
 * COMPLEMENT MIRROR
 * c_p receives the bank constant less a copy of both square currents, so c_p + c_n stays
@@ -32,7 +40,7 @@ xclamp_sa i_cos2 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xclamp_sb i_cos3 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xclamp_copy copy en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 
-.ends rebquad_cosine
+.ends rebquad_cosine_core
 
 * FLIPPED-VOLTAGE FOLLOWER
 * The shunt gate has its own port only so that the stability bench can open the loop there.

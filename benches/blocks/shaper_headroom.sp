@@ -1,68 +1,274 @@
-shaper headroom and overdrive over all codes
+shaper overdrive and saturation margin at both ends of the triangle
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/benches/blocks/shaper_fixture.spice
+.include $ROOT/spice/rebquad_sine.spice
+.include $ROOT/spice/rebquad_cosine.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
+
+* ENABLE AND CODE
+* The code sets each bit's level, and every level reaches the DAC through 100 ohm and a kit
+* buffer, as the logic's outputs do.
+venable enable_source 0 {vdd}
+renable enable_source enable_pad 100
+xenable enable_pad 0 0 dvdd dvdd en sky130_fd_sc_hd__buf_4
+vcode code 0 0
+bbit0 bit0 0 v = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+bbit1 bit1 0 v = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+bbit2 bit2 0 v = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+bbit3 bit3 0 v = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+bbit4 bit4 0 v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+bbit5 bit5 0 v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+bbit6 bit6 0 v = {vdd}*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
+rbit0 bit0 pad0 100
+rbit1 bit1 pad1 100
+rbit2 bit2 pad2 100
+rbit3 bit3 pad3 100
+rbit4 bit4 pad4 100
+rbit5 bit5 pad5 100
+rbit6 bit6 pad6 100
+xd0 pad0 0 0 dvdd dvdd d0 sky130_fd_sc_hd__buf_2
+xd1 pad1 0 0 dvdd dvdd d1 sky130_fd_sc_hd__buf_2
+xd2 pad2 0 0 dvdd dvdd d2 sky130_fd_sc_hd__buf_2
+xd3 pad3 0 0 dvdd dvdd d3 sky130_fd_sc_hd__buf_2
+xd4 pad4 0 0 dvdd dvdd d4 sky130_fd_sc_hd__buf_2
+xd5 pad5 0 0 dvdd dvdd d5 sky130_fd_sc_hd__buf_2
+xd6 pad6 0 0 dvdd dvdd d6 sky130_fd_sc_hd__buf_2
+
+* BIAS AND TRIANGLE
+vm_avdd vdd avdd 0
+xreference avdd 0 en ib_dac ib_core rebquad_reference
+xdac avdd 0 en d0 d1 d2 d3 d4 d5 d6 ib_dac tri ref_s ref_c rebquad_dac
+
+* SHAPERS
+* Built from the cells' schematic cores, whose device names the probes need. The cores are
+* the cells' own, with every loop closed, and the extraction adds capacitance only.
+xsine avdd 0 en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 bank_g bank_g rebquad_sine_core
+xcosine avdd 0 en i_cos1 i_cos2 i_cos3 tri ref_c c_p c_n drain_a drain_a drain_b drain_b rebquad_cosine_core
+
+* LOADS
+* the combiner's 2/0.15 switch in triode and 8.3 kohm load on every output
+vm_sp s_p sw_sp 0
+xsw_sp sw_sp vdd ld_sp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xrl_sp ld_sp 0 0 sky130_fd_pr__res_high_po w=4 l=100.9
+vm_sn s_n sw_sn 0
+xsw_sn sw_sn vdd ld_sn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xrl_sn ld_sn 0 0 sky130_fd_pr__res_high_po w=4 l=100.9
+vm_cp c_p sw_cp 0
+xsw_cp sw_cp vdd ld_cp 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xrl_cp ld_cp 0 0 sky130_fd_pr__res_high_po w=4 l=100.9
+vm_cn c_n sw_cn 0
+xsw_cn sw_cn vdd ld_cn 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xrl_cn ld_cn 0 0 sky130_fd_pr__res_high_po w=4 l=100.9
 
 .control
 set num_threads=1
 
-* DEVICE PROBES
-save @m.x1.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.x1.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.x1.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.x1.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x1.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.x2.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.x2.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x2.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x2.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.x2.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.x2.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x2.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x2.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.x2.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.x2.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x2.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x2.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.x2.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.x2.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vth] @m.x2.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x2.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.x2.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.x2.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vth] @m.x2.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x2.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.x2.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vgs] @m.x2.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vth] @m.x2.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x2.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.x2.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vds] @m.x2.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.x2.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vds] @m.x2.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.x1.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.x1.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.x1.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x1.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+* OPERATING POINTS
+* Two operating points rather than a sweep, because a DC sweep through the DAC logic needs
+* gmin stepping at nearly every point. Each point gets a plot of its own, so the least
+* overdrive at code 0 reaches the second point through a variable.
 
-* TRANSFER OVER ALL CODES
-dc vcode 0 127 1
+alter vcode dc = 0
+op
+let ov_pair_p_c0 = abs(@m.xsine.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_pair_p_c0 = abs(@m.xsine.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_pair_n_c0 = abs(@m.xsine.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_pair_n_c0 = abs(@m.xsine.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_replica_a_c0 = abs(@m.xcosine.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_replica_a_c0 = abs(@m.xcosine.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_replica_b_c0 = abs(@m.xcosine.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_replica_b_c0 = abs(@m.xcosine.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_square_a_c0 = abs(@m.xcosine.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_square_a_c0 = abs(@m.xcosine.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_square_b_c0 = abs(@m.xcosine.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_square_b_c0 = abs(@m.xcosine.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_copy_a_c0 = abs(@m.xcosine.xfollower_a.xcopy.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_a.xcopy.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_copy_a_c0 = abs(@m.xcosine.xfollower_a.xcopy.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_a.xcopy.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_copy_b_c0 = abs(@m.xcosine.xfollower_b.xcopy.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_b.xcopy.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_copy_b_c0 = abs(@m.xcosine.xfollower_b.xcopy.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_b.xcopy.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_shunt_a_c0 = abs(@m.xcosine.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vth])
+let sat_shunt_a_c0 = abs(@m.xcosine.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ov_shunt_b_c0 = abs(@m.xcosine.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vth])
+let sat_shunt_b_c0 = abs(@m.xcosine.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ov_sink_a_c0 = abs(@m.xcosine.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xcosine.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vth])
+let sat_sink_a_c0 = abs(@m.xcosine.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcosine.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vdsat])
+let ov_sink_b_c0 = abs(@m.xcosine.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xcosine.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vth])
+let sat_sink_b_c0 = abs(@m.xcosine.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcosine.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vdsat])
+let ov_feed_a_c0 = abs(@m.xsine.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_feed_a_c0 = abs(@m.xsine.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_feed_a_casc_c0 = abs(@m.xsine.xfeed_a_casc.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xfeed_a_casc.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_feed_a_casc_c0 = abs(@m.xsine.xfeed_a_casc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xfeed_a_casc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_feed_b_c0 = abs(@m.xsine.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_feed_b_c0 = abs(@m.xsine.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_feed_b_casc_c0 = abs(@m.xsine.xfeed_b_casc.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xfeed_b_casc.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_feed_b_casc_c0 = abs(@m.xsine.xfeed_b_casc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xfeed_b_casc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_tail_c0 = abs(@m.xsine.xtail.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xtail.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_tail_c0 = abs(@m.xsine.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_tail_casc_c0 = abs(@m.xsine.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_tail_casc_c0 = abs(@m.xsine.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_copy_diode_c0 = abs(@m.xcosine.xcopy_diode.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xcosine.xcopy_diode.msky130_fd_pr__nfet_01v8[vth])
+let sat_copy_diode_c0 = abs(@m.xcosine.xcopy_diode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcosine.xcopy_diode.msky130_fd_pr__nfet_01v8[vdsat])
+let ov_copy_out_c0 = abs(@m.xcosine.xcopy_out.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xcosine.xcopy_out.msky130_fd_pr__nfet_01v8[vth])
+let sat_copy_out_c0 = abs(@m.xcosine.xcopy_out.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcosine.xcopy_out.msky130_fd_pr__nfet_01v8[vdsat])
 
-* HEADROOM
-* smallest overdrive and smallest Vds - Vdsat of each shaper device over the codes
-let ov_pair_p = vecmin(abs(@m.x1.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.x1.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vth]))
-let ov_pair_n = vecmin(abs(@m.x1.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.x1.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vth]))
-let ov_replica_a = vecmin(abs(@m.x2.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.x2.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vth]))
-let ov_square_a = vecmin(abs(@m.x2.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.x2.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vth]))
-let ov_replica_b = vecmin(abs(@m.x2.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.x2.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vth]))
-let ov_square_b = vecmin(abs(@m.x2.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.x2.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vth]))
-let ov_shunt_a = vecmin(@m.x2.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.x2.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vth])
-let ov_shunt_b = vecmin(@m.x2.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.x2.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vth])
-let sat_pair_p = vecmin(abs(@m.x1.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_pair_n = vecmin(abs(@m.x1.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_replica_a = vecmin(abs(@m.x2.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x2.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_square_a = vecmin(abs(@m.x2.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x2.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_replica_b = vecmin(abs(@m.x2.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x2.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_square_b = vecmin(abs(@m.x2.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x2.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_sink_a = vecmin(@m.x2.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.x2.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_sink_b = vecmin(@m.x2.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.x2.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_feed_a = vecmin(abs(@m.x1.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_feed_b = vecmin(abs(@m.x1.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_tail_casc = vecmin(abs(@m.x1.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x1.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-echo "ov_pair_p_v = $&ov_pair_p"
-echo "ov_pair_n_v = $&ov_pair_n"
-echo "ov_replica_a_v = $&ov_replica_a"
-echo "ov_square_a_v = $&ov_square_a"
-echo "ov_replica_b_v = $&ov_replica_b"
-echo "ov_square_b_v = $&ov_square_b"
-echo "ov_shunt_a_v = $&ov_shunt_a"
-echo "ov_shunt_b_v = $&ov_shunt_b"
-echo "sat_pair_p_v = $&sat_pair_p"
-echo "sat_pair_n_v = $&sat_pair_n"
-echo "sat_replica_a_v = $&sat_replica_a"
-echo "sat_square_a_v = $&sat_square_a"
-echo "sat_replica_b_v = $&sat_replica_b"
-echo "sat_square_b_v = $&sat_square_b"
-echo "sat_sink_a_v = $&sat_sink_a"
-echo "sat_sink_b_v = $&sat_sink_b"
-echo "sat_feed_a_v = $&sat_feed_a"
-echo "sat_feed_b_v = $&sat_feed_b"
-echo "sat_tail_casc_v = $&sat_tail_casc"
+* least square-law overdrive at code 0
+* A probe that fails leaves its entry at zero, which fails the row.
+let ov_square_law = vector(8)*0
+let ov_square_law[0] = ov_pair_p_c0
+let ov_square_law[1] = ov_pair_n_c0
+let ov_square_law[2] = ov_replica_a_c0
+let ov_square_law[3] = ov_replica_b_c0
+let ov_square_law[4] = ov_square_a_c0
+let ov_square_law[5] = ov_square_b_c0
+let ov_square_law[6] = ov_copy_a_c0
+let ov_square_law[7] = ov_copy_b_c0
+let ov_min_c0 = vecmin(ov_square_law)
+set ov_min_c0 = "$&ov_min_c0"
+
+echo "ov_pair_p_c0_v = $&ov_pair_p_c0"
+echo "sat_pair_p_c0_v = $&sat_pair_p_c0"
+echo "ov_pair_n_c0_v = $&ov_pair_n_c0"
+echo "sat_pair_n_c0_v = $&sat_pair_n_c0"
+echo "ov_replica_a_c0_v = $&ov_replica_a_c0"
+echo "sat_replica_a_c0_v = $&sat_replica_a_c0"
+echo "ov_replica_b_c0_v = $&ov_replica_b_c0"
+echo "sat_replica_b_c0_v = $&sat_replica_b_c0"
+echo "ov_square_a_c0_v = $&ov_square_a_c0"
+echo "sat_square_a_c0_v = $&sat_square_a_c0"
+echo "ov_square_b_c0_v = $&ov_square_b_c0"
+echo "sat_square_b_c0_v = $&sat_square_b_c0"
+echo "ov_copy_a_c0_v = $&ov_copy_a_c0"
+echo "sat_copy_a_c0_v = $&sat_copy_a_c0"
+echo "ov_copy_b_c0_v = $&ov_copy_b_c0"
+echo "sat_copy_b_c0_v = $&sat_copy_b_c0"
+echo "ov_shunt_a_c0_v = $&ov_shunt_a_c0"
+echo "sat_shunt_a_c0_v = $&sat_shunt_a_c0"
+echo "ov_shunt_b_c0_v = $&ov_shunt_b_c0"
+echo "sat_shunt_b_c0_v = $&sat_shunt_b_c0"
+echo "ov_sink_a_c0_v = $&ov_sink_a_c0"
+echo "sat_sink_a_c0_v = $&sat_sink_a_c0"
+echo "ov_sink_b_c0_v = $&ov_sink_b_c0"
+echo "sat_sink_b_c0_v = $&sat_sink_b_c0"
+echo "ov_feed_a_c0_v = $&ov_feed_a_c0"
+echo "sat_feed_a_c0_v = $&sat_feed_a_c0"
+echo "ov_feed_a_casc_c0_v = $&ov_feed_a_casc_c0"
+echo "sat_feed_a_casc_c0_v = $&sat_feed_a_casc_c0"
+echo "ov_feed_b_c0_v = $&ov_feed_b_c0"
+echo "sat_feed_b_c0_v = $&sat_feed_b_c0"
+echo "ov_feed_b_casc_c0_v = $&ov_feed_b_casc_c0"
+echo "sat_feed_b_casc_c0_v = $&sat_feed_b_casc_c0"
+echo "ov_tail_c0_v = $&ov_tail_c0"
+echo "sat_tail_c0_v = $&sat_tail_c0"
+echo "ov_tail_casc_c0_v = $&ov_tail_casc_c0"
+echo "sat_tail_casc_c0_v = $&sat_tail_casc_c0"
+echo "ov_copy_diode_c0_v = $&ov_copy_diode_c0"
+echo "sat_copy_diode_c0_v = $&sat_copy_diode_c0"
+echo "ov_copy_out_c0_v = $&ov_copy_out_c0"
+echo "sat_copy_out_c0_v = $&sat_copy_out_c0"
+
+alter vcode dc = 127
+op
+let ov_pair_p_c127 = abs(@m.xsine.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_pair_p_c127 = abs(@m.xsine.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xpair_p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_pair_n_c127 = abs(@m.xsine.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_pair_n_c127 = abs(@m.xsine.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xpair_n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_replica_a_c127 = abs(@m.xcosine.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_replica_a_c127 = abs(@m.xcosine.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_a.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_replica_b_c127 = abs(@m.xcosine.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_replica_b_c127 = abs(@m.xcosine.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_b.xreplica.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_square_a_c127 = abs(@m.xcosine.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_square_a_c127 = abs(@m.xcosine.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_a.xsquare.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_square_b_c127 = abs(@m.xcosine.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_square_b_c127 = abs(@m.xcosine.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_b.xsquare.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_copy_a_c127 = abs(@m.xcosine.xfollower_a.xcopy.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_a.xcopy.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_copy_a_c127 = abs(@m.xcosine.xfollower_a.xcopy.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_a.xcopy.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_copy_b_c127 = abs(@m.xcosine.xfollower_b.xcopy.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_b.xcopy.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_copy_b_c127 = abs(@m.xcosine.xfollower_b.xcopy.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_b.xcopy.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_shunt_a_c127 = abs(@m.xcosine.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vth])
+let sat_shunt_a_c127 = abs(@m.xcosine.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_a.xshunt.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ov_shunt_b_c127 = abs(@m.xcosine.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vgs]) - abs(@m.xcosine.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vth])
+let sat_shunt_b_c127 = abs(@m.xcosine.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcosine.xfollower_b.xshunt.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ov_sink_a_c127 = abs(@m.xcosine.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xcosine.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vth])
+let sat_sink_a_c127 = abs(@m.xcosine.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcosine.xfollower_a.xsink.msky130_fd_pr__nfet_01v8[vdsat])
+let ov_sink_b_c127 = abs(@m.xcosine.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xcosine.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vth])
+let sat_sink_b_c127 = abs(@m.xcosine.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcosine.xfollower_b.xsink.msky130_fd_pr__nfet_01v8[vdsat])
+let ov_feed_a_c127 = abs(@m.xsine.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_feed_a_c127 = abs(@m.xsine.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xfeed_a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_feed_a_casc_c127 = abs(@m.xsine.xfeed_a_casc.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xfeed_a_casc.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_feed_a_casc_c127 = abs(@m.xsine.xfeed_a_casc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xfeed_a_casc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_feed_b_c127 = abs(@m.xsine.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_feed_b_c127 = abs(@m.xsine.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xfeed_b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_feed_b_casc_c127 = abs(@m.xsine.xfeed_b_casc.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xfeed_b_casc.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_feed_b_casc_c127 = abs(@m.xsine.xfeed_b_casc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xfeed_b_casc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_tail_c127 = abs(@m.xsine.xtail.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xtail.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_tail_c127 = abs(@m.xsine.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_tail_casc_c127 = abs(@m.xsine.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xsine.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vth])
+let sat_tail_casc_c127 = abs(@m.xsine.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsine.xtail_casc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let ov_copy_diode_c127 = abs(@m.xcosine.xcopy_diode.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xcosine.xcopy_diode.msky130_fd_pr__nfet_01v8[vth])
+let sat_copy_diode_c127 = abs(@m.xcosine.xcopy_diode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcosine.xcopy_diode.msky130_fd_pr__nfet_01v8[vdsat])
+let ov_copy_out_c127 = abs(@m.xcosine.xcopy_out.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xcosine.xcopy_out.msky130_fd_pr__nfet_01v8[vth])
+let sat_copy_out_c127 = abs(@m.xcosine.xcopy_out.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcosine.xcopy_out.msky130_fd_pr__nfet_01v8[vdsat])
+
+* least square-law overdrive at code 127
+* A probe that fails leaves its entry at zero, which fails the row.
+let ov_square_law = vector(9)*0
+let ov_square_law[0] = ov_pair_p_c127
+let ov_square_law[1] = ov_pair_n_c127
+let ov_square_law[2] = ov_replica_a_c127
+let ov_square_law[3] = ov_replica_b_c127
+let ov_square_law[4] = ov_square_a_c127
+let ov_square_law[5] = ov_square_b_c127
+let ov_square_law[6] = ov_copy_a_c127
+let ov_square_law[7] = ov_copy_b_c127
+let ov_square_law[8] = $ov_min_c0
+let ov_min = vecmin(ov_square_law)
+
+echo "ov_pair_p_c127_v = $&ov_pair_p_c127"
+echo "sat_pair_p_c127_v = $&sat_pair_p_c127"
+echo "ov_pair_n_c127_v = $&ov_pair_n_c127"
+echo "sat_pair_n_c127_v = $&sat_pair_n_c127"
+echo "ov_replica_a_c127_v = $&ov_replica_a_c127"
+echo "sat_replica_a_c127_v = $&sat_replica_a_c127"
+echo "ov_replica_b_c127_v = $&ov_replica_b_c127"
+echo "sat_replica_b_c127_v = $&sat_replica_b_c127"
+echo "ov_square_a_c127_v = $&ov_square_a_c127"
+echo "sat_square_a_c127_v = $&sat_square_a_c127"
+echo "ov_square_b_c127_v = $&ov_square_b_c127"
+echo "sat_square_b_c127_v = $&sat_square_b_c127"
+echo "ov_copy_a_c127_v = $&ov_copy_a_c127"
+echo "sat_copy_a_c127_v = $&sat_copy_a_c127"
+echo "ov_copy_b_c127_v = $&ov_copy_b_c127"
+echo "sat_copy_b_c127_v = $&sat_copy_b_c127"
+echo "ov_shunt_a_c127_v = $&ov_shunt_a_c127"
+echo "sat_shunt_a_c127_v = $&sat_shunt_a_c127"
+echo "ov_shunt_b_c127_v = $&ov_shunt_b_c127"
+echo "sat_shunt_b_c127_v = $&sat_shunt_b_c127"
+echo "ov_sink_a_c127_v = $&ov_sink_a_c127"
+echo "sat_sink_a_c127_v = $&sat_sink_a_c127"
+echo "ov_sink_b_c127_v = $&ov_sink_b_c127"
+echo "sat_sink_b_c127_v = $&sat_sink_b_c127"
+echo "ov_feed_a_c127_v = $&ov_feed_a_c127"
+echo "sat_feed_a_c127_v = $&sat_feed_a_c127"
+echo "ov_feed_a_casc_c127_v = $&ov_feed_a_casc_c127"
+echo "sat_feed_a_casc_c127_v = $&sat_feed_a_casc_c127"
+echo "ov_feed_b_c127_v = $&ov_feed_b_c127"
+echo "sat_feed_b_c127_v = $&sat_feed_b_c127"
+echo "ov_feed_b_casc_c127_v = $&ov_feed_b_casc_c127"
+echo "sat_feed_b_casc_c127_v = $&sat_feed_b_casc_c127"
+echo "ov_tail_c127_v = $&ov_tail_c127"
+echo "sat_tail_c127_v = $&sat_tail_c127"
+echo "ov_tail_casc_c127_v = $&ov_tail_casc_c127"
+echo "sat_tail_casc_c127_v = $&sat_tail_casc_c127"
+echo "ov_copy_diode_c127_v = $&ov_copy_diode_c127"
+echo "sat_copy_diode_c127_v = $&sat_copy_diode_c127"
+echo "ov_copy_out_c127_v = $&ov_copy_out_c127"
+echo "sat_copy_out_c127_v = $&sat_copy_out_c127"
+
+* LEAST SQUARE-LAW OVERDRIVE
+* sine pair, replicas, squares and copies over both codes
+echo "ov_min_v = $&ov_min"
 .endc
 .end

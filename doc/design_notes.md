@@ -81,6 +81,85 @@ In the first cut delta was 1.068 at tt, 1.028 at slow_cold and 1.102 at fast_hot
 - an NMOS-diode level shift: gamma drifted by 4%
 - centring delta by the squarer width: 4.91 um gave 39.9 and 47.3 dBc at slow_cold and fast_hot, 5.06 um gave 41.6 and 43.9, and 5.14 um gives 42.6 and 42.7 (whole bench, schematic)
 
+## Shaper headroom and the cause of the delta drift
+
+We read the overdrive and the saturation margin of every shaper device at codes 0 and 127 (shaper_headroom, schematic, replica, square and copy 5.14/4 with I_r = 5 units). The columns are tt, slow_cold (sc), fast_hot (fh) and the two crossings at ss, -40 C, 1.98 V and ff, 85 C, 1.62 V. The feeds and the tail are the bank units, and their cascodes are listed separately.
+
+Overdrive, |Vgs| - |Vth| in mV:
+
+| Device | tt 0 | tt 127 | sc 0 | sc 127 | fh 0 | fh 127 | ss 1.98 0 | ss 1.98 127 | ff 1.62 0 | ff 1.62 127 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pair_p | 347 | 439 | 232 | 297 | 463 | 578 | 236 | 303 | 458 | 572 |
+| pair_n | 346 | 195 | 231 | 124 | 461 | 268 | 235 | 125 | 457 | 268 |
+| replica_a | 351 | 349 | 238 | 237 | 463 | 458 | 242 | 241 | 459 | 454 |
+| replica_b | 350 | 350 | 237 | 238 | 461 | 462 | 241 | 242 | 457 | 458 |
+| square_a | 358 | 598 | 243 | 413 | 472 | 776 | 247 | 423 | 468 | 765 |
+| square_b | 343 | 101 | 232 | 61 | 452 | 144 | 236 | 59 | 449 | 147 |
+| copy_a | 358 | 598 | 243 | 413 | 472 | 776 | 247 | 423 | 468 | 765 |
+| copy_b | 343 | 101 | 232 | 61 | 452 | 144 | 236 | 59 | 449 | 147 |
+| shunt_a | 83 | 45 | 40 | 11 | 126 | 80 | 42 | 12 | 124 | 73 |
+| shunt_b | 38 | 54 | 3 | 16 | 72 | 92 | 5 | 18 | 71 | 90 |
+| sink_a | 66 | 66 | 25 | 25 | 108 | 108 | 26 | 26 | 107 | 107 |
+| sink_b | 66 | 66 | 25 | 25 | 108 | 108 | 26 | 26 | 107 | 107 |
+| feed_a | 214 | 214 | 145 | 145 | 283 | 283 | 148 | 148 | 280 | 280 |
+| feed_a_casc | 28 | 34 | 3 | 8 | 58 | 64 | -2 | 1 | 64 | 144 |
+| feed_b | 214 | 214 | 145 | 145 | 283 | 283 | 148 | 148 | 280 | 280 |
+| feed_b_casc | 28 | 28 | 3 | 3 | 58 | 58 | -2 | -2 | 64 | 64 |
+| tail | 214 | 214 | 145 | 145 | 283 | 283 | 148 | 148 | 280 | 280 |
+| tail_casc | 28 | 30 | 3 | 5 | 58 | 60 | -2 | -1 | 65 | 74 |
+| copy_diode | 55 | 86 | 16 | 39 | 95 | 132 | 17 | 41 | 93 | 130 |
+| copy_out | 55 | 86 | 16 | 39 | 95 | 132 | 17 | 41 | 93 | 130 |
+
+Saturation margin, |Vds| - |Vdsat| in mV:
+
+| Device | tt 0 | tt 127 | sc 0 | sc 127 | fh 0 | fh 127 | ss 1.98 0 | ss 1.98 127 | ff 1.62 0 | ff 1.62 127 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pair_p | 596 | 526 | 757 | 702 | 460 | 381 | 761 | 704 | 454 | 375 |
+| pair_n | 598 | 888 | 758 | 968 | 462 | 824 | 762 | 979 | 456 | 811 |
+| replica_a | 167 | 447 | 251 | 451 | 87 | 441 | 256 | 463 | 81 | 434 |
+| replica_b | 205 | 189 | 283 | 269 | 131 | 112 | 288 | 275 | 125 | 106 |
+| square_a | 704 | 725 | 840 | 858 | 584 | 606 | 846 | 863 | 577 | 600 |
+| square_b | 707 | 827 | 842 | 918 | 588 | 754 | 848 | 926 | 581 | 744 |
+| copy_a | 156 | 188 | 233 | 259 | 81 | 114 | 239 | 265 | 75 | 108 |
+| copy_b | 159 | 290 | 235 | 320 | 85 | 262 | 241 | 328 | 79 | 253 |
+| shunt_a | 936 | 1198 | 1003 | 1187 | 883 | 1216 | 1012 | 1203 | 874 | 1203 |
+| shunt_b | 954 | 946 | 1015 | 1009 | 906 | 895 | 1024 | 1018 | 896 | 886 |
+| sink_a | 513 | 475 | 577 | 548 | 457 | 410 | 578 | 548 | 456 | 404 |
+| sink_b | 467 | 483 | 540 | 553 | 403 | 422 | 541 | 554 | 402 | 421 |
+| feed_a | 65 | 60 | 45 | 41 | 80 | 75 | 52 | 50 | 72 | 9 |
+| feed_a_casc | 410 | 171 | 296 | 128 | 516 | 214 | 644 | 470 | 167 | -116 |
+| feed_b | 65 | 65 | 46 | 46 | 80 | 80 | 52 | 52 | 72 | 72 |
+| feed_b_casc | 418 | 417 | 301 | 301 | 527 | 526 | 650 | 650 | 177 | 177 |
+| tail | 65 | 63 | 45 | 44 | 80 | 78 | 52 | 51 | 71 | 64 |
+| tail_casc | 395 | 304 | 283 | 218 | 500 | 384 | 631 | 565 | 151 | 40 |
+| copy_diode | 524 | 537 | 595 | 607 | 465 | 478 | 596 | 608 | 464 | 478 |
+| copy_out | 246 | 188 | 205 | 164 | 265 | 193 | 209 | 166 | 268 | 197 |
+
+Square B and its copy fall to 59 to 61 mV at code 127 at ss and -40 C, where square A and its copy reach 413 mV. At ff and 85 C square A reaches 776 mV. The feed, tail and bank cascodes run in weak inversion at every corner. Feed A's cascode leaves saturation at code 127 at ff, 85 C, 1.62 V (-116 mV, the feed itself keeps 9 mV), which the follower tolerates because its shunt takes whatever the feed leaves. Replica A and the two copies keep only 75 to 90 mV at the fast corners.
+
+The sine pair and the replicas run at almost the same overdrive (347 and 350 mV at tt), yet beta stays within 0.33% over the corners while delta moves by 8.7%. The two measure the law differently. The lvt card's mobility rises with the gate field, so near these densities I = (k/2) Vov^2 (1 + a Vov). The pair's beta and the reference's loop both follow a slope of the law, which scales as k (1 + 2a V) at their own overdrive V. The squarer follows its curvature, f(V_r + w) + f(V_r - w) - 2 f(V_r) = k w^2 (1 + 3a V_r). Because V_r and the pair's overdrive both scale with 1/(k'R), delta moves as (a/2)(3 V_r - 2 V_pair), which is about a V_r / 2. With V_r from 237 mV at slow_cold to 463 mV at fast_hot, the 8.7% drift gives a near 0.8 per volt. The I_r steps at tt below (3, 5 and 7 units) give about 0.5 per volt. The estimate also explains why squarer length, width and I_r moved the centre of the drift but not its spread.
+
+Tracking by ratio would need 3 V_r = 2 V_pair, about 230 mV at tt, where square B is cut off at code 127 (w reaches 250 mV). The ratio of w to V_r is set by I_r alone, w_max / V_r = 0.27 / sqrt(I_r / (gamma I0)). Keeping square B at 0.1 V at slow_cold with 3 V_r = 2 V_pair needs I_r near 0.6 gamma I0 (about 28 units), which costs about 130 uA more. The squarer can't track the pair by ratio within the power budget.
+
+As a diagnostic only, we held I_r and the 4 I_r of the c_p constant at their tt values with ideal sources in a copy of the bank. The delta error then read +1.93% at tt, +0.37% at slow_cold and +2.19% at fast_hot (shaper_dc, schematic), a spread of 1.8% against 8.7%. This confirms that the drift follows V_r. A V_r that does not scale with 1/(k'R) needs a current that is not set by the reference's square law (for example a Vth over R current), which leaves the ratio plan and brings its own process spread.
+
+The attempts on the dual shaper, each with the delta error at tt, slow_cold and fast_hot (shaper_dc, schematic, 16 codes), are listed below. None of them was kept.
+
+- Squarer at the sine pair's length and finger width, 10/7.7 in two fingers: delta +1.89, -2.71 and +5.39%, alpha/gamma +0.30, -1.91 and +1.18%, phi error +0.0001, +0.0038 and -0.0038. The gate on each follower source grew 3.7 times and the follower loops lost their margin (-69 degrees at tt, stability, schematic), and the step residue reached 0.76 at fast_hot (shaper_step, schematic).
+- I_r of 7 units, with 13 units into each sine output so that the sums stay equal: delta +6.08, +0.18 and +10.73%. Square B then keeps 0.1 V, but the spread grows to 10.5%.
+- I_r of 3 units: delta -4.89, -8.96 and -1.59%, a spread of 7.4% with square B deeper in moderate inversion.
+- Two fingers of 2.57/4 for each matched device, as the common-centroid layout needs: delta -0.56, -6.59 and +4.05%. With two fingers of 2.8 um, +2.66, -3.35 and +7.22%. With 7/5.4 in two fingers, +0.83, -4.68 and +4.91%. Narrow fingers widen the spread.
+- Squarer length of 2 um and 15.5 um at W/L 1.29: spreads of 9.9% and 7.8%.
+- The bodies of both followers' devices at avdd, so that A and B could share one well: delta +6.59, +1.00 and +10.80%, with a phi error near +0.012 because the body effect now moves with follower A's source.
+- The copies' drains held at the level of c_n (diagnostic, ideal source): delta moved by +2.2 to +2.7% at all three corners, the alpha/gamma spread fell from 3.1% to 2.5%, and the phi error at fast_hot grew to -0.0084.
+- A squarer that samples its law at two densities, as the reference does. A second pair of followers, with a quarter of the square-law width and the same I_r, runs at twice the replica overdrive, and its square current enters the output with the opposite sign. The curvature term then weighs the field dependence at about 2/3 of V_r. With 6.85/4 and 1.71/4 devices, a c_n constant of 20 units that keeps the second copy mirror saturated, and untrimmed feeds, delta read -0.69, -2.40 and +0.15% (a spread of 2.6%), alpha/gamma +3.37, +1.90 and +4.06% before the constant was refitted, and the phi error reached -0.009 at fast_hot. The supply rose from 302 to 370 uA at tt (shaper_dc, schematic). It was not kept, because it needs two more follower loops in the stability bench, feed ports for them and a c_n feed, and its current does not fit the power budget yet.
+
+The design stays as it was, with the 5.14/4 squarer devices in one finger and I_r = 5 units. It gives 49.07 dBc at tt, 42.71 at slow_cold and 42.69 at fast_hot (whole, schematic). The cosine cell's devices now sit in a core subcircuit whose follower loops close at the cell, so that the headroom bench can read them by name on the drawn cell too.
+
+## Larger squarer devices destabilise the followers
+
+A squarer of 10/7.7 (two fingers) put about 3.7 times the gate capacitance on each follower source. The source pole, already near 30 MHz with the 5.14/4 devices, fell inside the loop's unity gain, and the worst margin over the corners went from 60 degrees to -69 degrees (stability, schematic), with a step residue of 0.76 at fast_hot against 2.0e-3 (shaper_step, schematic). The squarer devices therefore stay at 5.14/4, one finger each. Any larger squarer needs more shunt current or new compensation first.
+
 ## Extracted core too slow to simulate
 
 signoff's extraction gives every finger as a device of its own, and the sine cell's bias bank came out as 596 transistors. One whole run at tt with that netlist took 10.3 CPU minutes, against 3.0 with the parallel fingers merged into multi-finger devices (`make extract`, python/rebquad/fingers.py), and both gave 48.08 dBc. The whole-circuit runs use the merged netlist, which holds every capacitor of the extraction.
