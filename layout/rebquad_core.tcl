@@ -74,11 +74,12 @@ proc tap_rail {kind x0 x1 y} {
     rect m1 [expr {$x0-0.1}] [expr {$y-0.25}] [expr {$x1+0.1}] [expr {$y+0.25}]
 }
 
-proc tap_column {kind x y0 y1} {
+proc tap_column {kind x y0 y1 {metal 1}} {
     if {$kind eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
     rect $diff [expr {$x-0.25}] [expr {$y0-0.12}] [expr {$x+0.25}] [expr {$y1+0.12}]
     rect $cont [expr {$x-0.085}] $y0 [expr {$x+0.085}] $y1
     rect li [expr {$x-0.085}] [expr {$y0-0.08}] [expr {$x+0.085}] [expr {$y1+0.08}]
+    if {!$metal} return
     rect mcon [expr {$x-0.085}] $y0 [expr {$x+0.085}] $y1
     rect m1 [expr {$x-0.25}] [expr {$y0-0.1}] [expr {$x+0.25}] [expr {$y1+0.1}]
 }
@@ -697,6 +698,11 @@ proc sine {} {
 
 # COSINE SHAPER
 
+# follower replica, square and copy
+set follower_w 5.14 ;# finger width
+set follower_l 4
+set follower_nf 2   ;# fingers of each device, even
+
 # MIM capacitors in one column. The top plate leaves on metal4 at the centre height, the
 # bottom plate on a metal3 tab under the capacitor and then metal2, both to their risers.
 proc mim_column {y x caps side} {
@@ -726,14 +732,55 @@ proc mim_column {y x caps side} {
     return [expr {$yc - $pitch/2.0 + 1.0}]
 }
 
+# Follower islands, A B B A once for every two fingers, each a well on its own follower's
+# source with one finger of the replica, square and copy between dummies. The upper half
+# takes the mirrored order c s r, so all six devices of A and B share the stack's centre.
+# A substrate ring on avss runs around every island. Its left side is on li alone because
+# the rails' metal1 straps to the risers cross it.
+proc follower_islands {y w l nf} {
+    global rails
+    if {$nf < 2 || $nf % 2} {error "follower fingers must be even, not $nf"}
+    set kinds {
+        a {r {tri drain_a i_cos2} s {ref_c c_n i_cos2} c {ref_c copy i_cos2}}
+        b {r {ref_c drain_b i_cos3} s {tri c_n i_cos3} c {tri copy i_cos3}}
+    }
+    set drains {a drain_a b drain_b}
+    set sources {a i_cos2 b i_cos3}
+    set islands [concat {*}[lrepeat [expr {$nf / 2}] {a b b a}]]
+
+    set ring_ys [list [expr {$y - 1.3}]]
+    set index 0
+    foreach side $islands {
+        set order [expr {$index < [llength $islands] / 2 ? {r s c} : {c s r}}]
+        set source [dict get $sources $side]
+        set devices [unit_devices xfollower_$side${index}_ sky130_fd_pr__pfet_01v8_lvt $w $l \
+            $order [dict get $kinds $side] [list $source $source $source]]
+        lassign [row $y $devices [list tri ref_c $source] \
+            [list [dict get $drains $side] c_n copy] n $source] well_top width
+        lappend ring_ys [expr {$well_top + 0.7}]
+        set y [expr {$well_top + 2.0}]
+        incr index
+    }
+
+    set x0 -1.0
+    set x1 [expr {$width + 0.8}]
+    foreach y_ring $ring_ys {
+        tap_rail p $x0 $x1 $y_ring
+        lappend rails(avss) $y_ring
+    }
+    tap_column p $x0 [lindex $ring_ys 0] [lindex $ring_ys end] 0
+    tap_column p $x1 [lindex $ring_ys 0] [lindex $ring_ys end]
+    return $y
+}
+
 proc cosine {} {
+    global follower_w follower_l follower_nf
     set ::riser_nets {avdd avss en en_b i_cos1 i_cos2 i_cos3 drain_a drain_b copy tri ref_c
         c_p c_n}
     new_cell rebquad_cosine
     set nfet sky130_fd_pr__nfet_01v8
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set pfet sky130_fd_pr__pfet_01v8
-    set lvt sky130_fd_pr__pfet_01v8_lvt
 
     # follower sinks in halves around the replica sink diode, copy mirror interleaved
     set sinks [unit_devices xsink_ $nfet [expr {24/2}] 6 {a b diode diode b a} \
@@ -753,21 +800,15 @@ proc cosine {} {
         [list xshunt_a $nlvt 10 0.5 drain_a i_cos2 avss] \
         [list xshunt_b $nlvt 10 0.5 drain_b i_cos3 avss]]
 
-    # replica, square and copy of each follower side by side in the follower's own well, each one
-    # finger as in the schematic, because two fingers of half the width moved delta by -2.4%
-    set follower_a [unit_devices xfollower_a_ $lvt 5.14 4 {r s c} \
-        {r {tri drain_a i_cos2} s {ref_c c_n i_cos2} c {ref_c copy i_cos2}} {i_cos2 i_cos2 i_cos2}]
-    set follower_b [unit_devices xfollower_b_ $lvt 5.14 4 {r s c} \
-        {r {ref_c drain_b i_cos3} s {tri c_n i_cos3} c {tri copy i_cos3}} {i_cos3 i_cos3 i_cos3}]
-
     set y [stack_rows 0.0 [list \
         [list $sinks {i_cos1 avss} {drain_a drain_b i_cos1} p avss] \
         [list $copy {copy avss} {copy c_p} p avss] \
         [list $logic {en en_b drain_a drain_b} {en_b i_cos1 drain_a drain_b i_cos2 i_cos3 copy} \
             p avss] \
-        [list [list [list xinvp $pfet 1 0.15 en en_b avdd]] {en} {en_b} n avdd] \
-        [list $follower_a {tri ref_c i_cos2} {drain_a c_n copy} n i_cos2] \
-        [list $follower_b {tri ref_c i_cos3} {drain_b c_n copy} n i_cos3]]]
+        [list [list [list xinvp $pfet 1 0.15 en en_b avdd]] {en} {en_b} n avdd]]]
+
+    # every finger keeps the schematic's width, because a narrower one shifts Vth and delta
+    set y [follower_islands $y $follower_w $follower_l $follower_nf]
 
     mim_column $y 8.0 {{xcomp_a drain_a i_cos2} {xcomp_b drain_b i_cos3}} 6.5
     cell_ring

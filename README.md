@@ -105,7 +105,7 @@ Other targets: `make budget` prints the dual-shaper fit, the split of the remain
 | rebquad_logic | rtl/rebquad_logic.sv | 24-bit accumulator cleared while en is low, octant fold and decode, all outputs registered on one edge |
 | rebquad_model | model/rebquad_model.sv | Real-number model: the logic's RTL, the DAC table (folded phase of each code), the settled outputs of every octant and code, and the residue at mid-interval (a share of each shaper's step under the present routing, a share of the output step for the loads, and the switches' residue on entering each octant) |
 
-The drawn core is layout/rebquad_core.tcl, one Magic script using the kit's device generators: a common-centroid sine pair with dummies in its own well, the bias bank's 268 units point-symmetric about the array's centre, each follower's replica, square and copy side by side in their own well, the sinks and the copy mirror interleaved with dummies, the four loads as dummy A B C D D C B A, taps on every row and guard rings. `make extract` has signoff extract it (capacitance only) and merges the parallel fingers into multi-finger devices, the form the schematic has, because the one-device-a-finger netlist made a whole run 3.5 times slower with the same figures.
+The drawn core is layout/rebquad_core.tcl, one Magic script using the kit's device generators: a common-centroid sine pair with dummies in its own well, the bias bank's 268 units point-symmetric about the array's centre, the followers' replica, square and copy fingers in well islands stacked A B B A, the sinks and the copy mirror interleaved with dummies, the four loads as dummy A B C D D C B A, taps on every row and guard rings. `make extract` has signoff extract it (capacitance only) and merges the parallel fingers into multi-finger devices, the form the schematic has, because the one-device-a-finger netlist made a whole run 3.5 times slower with the same figures.
 
 ![rebquad_sine](doc/layout_rebquad_sine.png) ![rebquad_cosine](doc/layout_rebquad_cosine.png) ![rebquad_combiner](doc/layout_rebquad_combiner.png)
 

@@ -91,7 +91,13 @@ A DC sweep over the 128 codes with the real DAC needs gmin stepping at most code
 
 ## Squarer fingers moved delta
 
-The first drawing split each replica, square and copy device into two fingers of half the width, interleaved as r s c c s r. The kit's model gives a narrower finger a different threshold and mobility, so the extracted delta sat 2.4% below the schematic's at every corner (-6.6% at slow_cold, shaper_dc, extracted), and the whole circuit gave 38.9 dBc at slow_cold against 42.6 on the schematic. Each device is now one finger of 5.14 um, as in the schematic, placed r s c in the follower's own well, and the extracted delta matches the schematic's within 0.1%.
+The first drawing split each replica, square and copy device into two fingers of half the width, interleaved as r s c c s r. The kit's model gives a narrower finger a different threshold and mobility, so the extracted delta sat 2.4% below the schematic's at every corner (-6.6% at slow_cold, shaper_dc, extracted), and the whole circuit gave 38.9 dBc at slow_cold against 42.6 on the schematic. With each device drawn as one finger of 5.14 um, as in the schematic, the extracted delta matched the schematic's within 0.1%. The layout has since kept every finger at the schematic's finger width (see Cosine follower islands).
+
+## Cosine follower islands
+
+The linear term cancels only as far as the replica, square and copy of each follower match, and followers A and B match each other. Placed r s c in one well for each follower, with A and B in separate rows, these devices shared no centroid. Their bodies are their own follower's source (i_cos2 for A, i_cos3 for B), so A and B cannot share a well. Each device is now nf fingers of the schematic's finger width, and the fingers sit in n-well islands stacked A B B A, once for every two fingers (A B B A A B B A at nf = 4). An island holds one finger of the replica, square and copy between two dummies. The upper half of the stack takes the order c s r, so all six devices of both followers share the centre of the stack. A substrate ring on avss runs around every island.
+
+Finger width, L and finger count are set once at the top of the cosine section of the layout script. Against the placeholder sizes (nf = 2 of 5.14/4) the cell passes DRC and LVS and grows from 8510 to 10530 um^2. A trial at nf = 4 was also clean and measured 14572 um^2 (core configuration, drc and lvs only).
 
 ## Model tables from a DC sweep
 
