@@ -701,7 +701,7 @@ proc sine {} {
 # follower replica, square and copy
 set follower_w 5.14 ;# finger width
 set follower_l 4
-set follower_nf 2   ;# fingers of each device, even
+set follower_nf 1   ;# fingers of each device, one or even
 
 # MIM capacitors in one column. The top plate leaves on metal4 at the centre height, the
 # bottom plate on a metal3 tab under the capacitor and then metal2, both to their risers.
@@ -735,18 +735,20 @@ proc mim_column {y x caps side} {
 # Follower islands, A B B A once for every two fingers, each a well on its own follower's
 # source with one finger of the replica, square and copy between dummies. The upper half
 # takes the mirrored order c s r, so all six devices of A and B share the stack's centre.
+# With one finger a device the stack is A under B, the two squares one above the other
+# and the replicas and copies crossed.
 # A substrate ring on avss runs around every island. Its left side is on li alone because
 # the rails' metal1 straps to the risers cross it.
 proc follower_islands {y w l nf} {
     global rails
-    if {$nf < 2 || $nf % 2} {error "follower fingers must be even, not $nf"}
+    if {$nf < 1 || ($nf > 1 && $nf % 2)} {error "follower fingers must be one or even, not $nf"}
     set kinds {
         a {r {tri drain_a i_cos2} s {ref_c c_n i_cos2} c {ref_c copy i_cos2}}
         b {r {ref_c drain_b i_cos3} s {tri c_n i_cos3} c {tri copy i_cos3}}
     }
     set drains {a drain_a b drain_b}
     set sources {a i_cos2 b i_cos3}
-    set islands [concat {*}[lrepeat [expr {$nf / 2}] {a b b a}]]
+    set islands [expr {$nf == 1 ? {a b} : [concat {*}[lrepeat [expr {$nf / 2}] {a b b a}]]}]
 
     set ring_ys [list [expr {$y - 1.3}]]
     set index 0

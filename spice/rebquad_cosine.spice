@@ -38,12 +38,12 @@ xclamp_copy copy en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * The shunt gate has its own port only so that the stability bench can open the loop there.
 .subckt rebquad_cosine_follower avdd avss source drain shunt_gate gate_replica gate_square out copy sink_gate
 
-* Sizing placeholder for the common-centroid layout, two fingers of 5.14 um each. The
-* single 5.14/4 finger set k for delta = 1.06; these sizes will be replaced.
-xreplica drain gate_replica source source sky130_fd_pr__pfet_01v8_lvt w=10.28 l=4 ad=2.98 as=2.98 pd=21.72 ps=21.72 nf=2
-* square device and its copy, matched to xreplica finger by finger
-xsquare out gate_square source source sky130_fd_pr__pfet_01v8_lvt w=10.28 l=4 ad=2.98 as=2.98 pd=21.72 ps=21.72 nf=2
-xcopy copy gate_square source source sky130_fd_pr__pfet_01v8_lvt w=10.28 l=4 ad=2.98 as=2.98 pd=21.72 ps=21.72 nf=2
+* W/L 1.29 sets k for delta = 1.06 against the reference's square law, centred between
+* slow_cold and fast_hot, where the curvature moves by -5% and +4%
+xreplica drain gate_replica source source sky130_fd_pr__pfet_01v8_lvt w=5.14 l=4 ad=1.49 as=1.49 pd=10.86 ps=10.86 nf=1
+* square device and its copy, matched to xreplica in one n-well
+xsquare out gate_square source source sky130_fd_pr__pfet_01v8_lvt w=5.14 l=4 ad=1.49 as=1.49 pd=10.86 ps=10.86 nf=1
+xcopy copy gate_square source source sky130_fd_pr__pfet_01v8_lvt w=5.14 l=4 ad=1.49 as=1.49 pd=10.86 ps=10.86 nf=1
 * lvt and wide for a low Vgs, which keeps xreplica saturated at fast_hot
 xshunt source shunt_gate avss avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.2 ps=21.2 nf=1
 * matched to the replica sink diode
