@@ -25,7 +25,7 @@ xdk nk ncore rx rx sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=41.16 p
 .control
 set num_threads=1
 option method=gear
-save en i(vdd) i(vrx) i(vsd) i(vsc) i(vsk) v(xdut.boost)
+save en i(vdd) i(vrx) i(vsd) i(vsc) i(vsk) v(xdut.xloop.boost)
 
 * POWERED DOWN
 op
@@ -48,7 +48,7 @@ let errc = abs(icore - i_core) - 0.01 * i_core
 meas tran tcore when errc=0 fall=last
 let errk = abs(icopy - i_copy) - 0.01 * i_copy
 meas tran tcopy when errk=0 fall=last
-meas tran tboost when v(xdut.boost)=0.9 fall=1
+meas tran tboost when v(xdut.xloop.boost)=0.9 fall=1
 let i_dac_ua = i_dac * 1e6
 let i_core_ua = i_core * 1e6
 let boost_ratio = i_peak / i_dac
