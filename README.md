@@ -101,7 +101,7 @@ Other targets: `make budget` prints the dual-shaper fit, the split of the remain
 | rebquad_reference | spice/rebquad_reference.spice | Self-biased pfet_01v8_lvt square-law reference (K = 4, R of res_generic_nd), a start-up leg armed by level through a weak always-on pull-down, and a timed boost of the DAC's line; sinks ib_dac and ib_core (10 uA each at tt). The cell closes its loop around the inner subcircuit rebquad_reference_loop, which the stability bench opens |
 | rebquad_dac | spice/rebquad_dac.spice | 7-bit binary lvt current-steering array of 1/8 units with half-LSB cells and one make-before-break driver subcircuit a bit; string tri, R_tri, ref_s, R_phi (41 units in parallel), ref_c, R_bot |
 | rebquad_sine | spice/rebquad_sine.spice | lvt differential pair (tri against ref_s, 368 um^2 a device) and the core's cascoded bias bank, which also gives the sine outputs their sum trims, the cosine constant into c_p and the cosine's feeds through i_cos1 to i_cos3 (drawn). The schematic closes the bank diode around the inner subcircuit rebquad_sine_core, which the stability bench opens |
-| rebquad_cosine | spice/rebquad_cosine.spice | Two flipped-voltage followers, (V_r + w)^2 and (V_r - w)^2, whose square devices drain into c_n and whose copies a 20/2 NMOS mirror takes out of c_p, so Vth and the linear term cancel and the output sum is constant; Miller-compensated (drawn) |
+| rebquad_cosine | spice/rebquad_cosine.spice | Two flipped-voltage followers, (V_r + w)^2 and (V_r - w)^2, whose square devices drain into c_n and whose copies a 20/2 NMOS mirror takes out of c_p, so Vth and the linear term cancel and the output sum is constant; Miller-compensated. The cell closes both follower loops around the inner subcircuit rebquad_cosine_core (drawn) |
 | rebquad_combiner | spice/rebquad_combiner.spice | Sixteen nfet_01v8 switches in triode with make-before-break drivers, four 8.3 kohm res_high_po loads in a common-centroid row (drawn) |
 | rebquad (top) | spice/rebquad.spice | Wires the five cells with estimated wire loads between them; included by the benches |
 | rebquad_logic | rtl/rebquad_logic.sv | 24-bit accumulator cleared while en is low, octant fold and decode, all outputs registered on one edge |
@@ -125,19 +125,20 @@ The drawn core is layout/rebquad_core.tcl, one Magic script using the kit's devi
 
 | Bench | Deck | What it shows |
 |---|---|---|
-| whole | benches/whole.sp, post benches/whole_post.py | Powered down, en at 1 us, tw = 2^18 (fclk/64), run to 24 us with the logic in Verilator through d_cosim; 256 mid-interval samples of the last four periods give the sine SFDR (DC bin included), peak, phase and amplitude of cosine against sine, clipping and the common-mode step of each pair; settling of every crest from 3 us after en; the largest output while waking; V(ref_c) start-up; tau of tri against ref_s; avdd power |
+| whole | benches/whole.sp, post benches/whole_post.py | Powered down, en at 1 us, tw = 2^18 (fclk/64), run to 24 us with the logic in Verilator through d_cosim; 256 mid-interval samples of the last four periods give the sine SFDR (DC bin included), peak, phase and amplitude of cosine against sine, clipping (each crest against a sine fitted to the crest shaper's own samples away from the crest) and the common-mode step of each pair; the order of the largest spur; settling of every crest from 3 us after en; the largest output while waking; V(ref_c) start-up; tau of tri against ref_s; avdd power |
 | off | benches/off.sp | avdd current with en low, averaged after a transient |
 | ramp | benches/ramp.sp | en held high while avdd ramps from 0 V in 10 us, then dips to 0.6 V: start of the reference after each |
 | stability | benches/stability.sp | Each cosine follower loop opened in turn at its shunt gate, the other closed, at codes 0 and 127, the bias bank's cascoded diode opened at the diode's gate, and the reference's positive-feedback loop opened at its mirror gate; phase margins and the worst, and the reference loop's peak gain |
 | dac_step | benches/blocks/dac_step.sp | DAC INL and DNL over all 128 codes with the string |
 | bias_ratio | benches/blocks/bias_ratio.sp | Operating point of the reference and DAC: the current ratios that set V_X / V_BS, for the mismatch rows |
 | shaper_dc | benches/blocks/shaper_dc.sp | Both shapers' DC transfer at 16 codes, biased from the reference and driven from the DAC: fitted alpha/gamma, beta, delta and phi |
+| shaper_headroom | benches/blocks/shaper_headroom.sp | Overdrive and saturation margin of every shaper device at codes 0 and 127, read by name from the shapers' schematic cores (the extraction adds capacitance only); the least overdrive of the square-law devices |
 | shaper_step | benches/blocks/shaper_step.sp | Mid-interval residue of code steps and octant boundaries at 31 ns |
 | core_static | benches/core_static.sp, post benches/core_static_post.py | The core's settled transfer at every code and octant (a 2^14 tuning word held 125 ns a state), its sine SFDR (core configuration) |
 | model | benches/model.py (command) | At the run's corner, from the five cells: every state held one clock in the order tw = 2^14 visits them (settled outputs and the DAC's triangle), a tw = 2^17 run for the residue of 8-code steps and octant entries, the model in Icarus at fclk/64 and at tw = 2^14, and the whole bench for the comparison; sfdr_delta_db, thd_pct, inl_max_lsb, sfdr_tw14_dbc |
 | logic | benches/logic.py (command) | Self-checking testbench of the model in Verilator (tw 0, 1, 2^14, 2^18, 2^23, 2^24 - 1 and 64 seeded random words, en dropped and rst_n asserted mid-burst; d, sel, the signs and the model's output sign and octant each cycle) and the reset test in Icarus (no x or z on any output after reset); failures |
 | flow | benches/flow.py, flow/ (command) | The stock OpenROAD flow on sky130hd at 16 MHz, CORNERS = slow fast, then OpenSTA on the routed design with each corner's Liberty alone, 5% derate and the routed parasitics; route_violations and the four slacks |
-| noise | benches/noise.sp | .noise at codes 0, 64 and 127 with each shaper selected, both outputs, integrated from 977 Hz to 8 MHz; the worst |
+| noise | benches/noise.sp | .noise at codes 0, 64 and 127 with each shaper selected, both outputs, integrated from 977 Hz to 8 MHz, with the loads' 4kT/R_L added through their transimpedance from an AC run (the kit's res_high_po is noiseless in .noise); the worst |
 | design benches | benches/design.toml | Reference start, DAC wake, DAC powered down, shaper headroom, combiner routing, and the crossing corners, outside CI |
 
 Clock, reset, enable and the logic outputs reach the analog blocks through kit standard-cell buffers (sky130_fd_sc_hd) with real edges, the tuning word through resistors, and each output pair is loaded by a modelled next-stage input (benches/rebquad_next_stage.spice: a 0.97 pF MIM capacitor on each input and a pfet_01v8_lvt input pair on its own supply).
@@ -165,3 +166,4 @@ One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilat
 - doc/sweep.csv: the model's SFDR over 36 tuning words at each corner, generated by `make sweep`.
 - doc/design_notes.md: design failures met so far, with cause and fix.
 - doc/crossings.md: the crossing runs, generated by `make crossings`.
+- doc/yield.md: the whole bench over 30 mismatch samples at slow_cold and at fast_hot, generated by `make yield`.

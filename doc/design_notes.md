@@ -174,9 +174,9 @@ The first drawing split each replica, square and copy device into two fingers of
 
 ## Cosine follower islands
 
-The linear term cancels only as far as the replica, square and copy of each follower match, and followers A and B match each other. Placed r s c in one well for each follower, with A and B in separate rows, these devices shared no centroid. Their bodies are their own follower's source (i_cos2 for A, i_cos3 for B), so A and B cannot share a well. Each device is now nf fingers of the schematic's finger width, and the fingers sit in n-well islands stacked A B B A, once for every two fingers (A B B A A B B A at nf = 4). An island holds one finger of the replica, square and copy between two dummies. The upper half of the stack takes the order c s r, so all six devices of both followers share the centre of the stack. A substrate ring on avss runs around every island.
+The linear term cancels only as far as the replica, square and copy of each follower match, and followers A and B match each other. Placed r s c in one well for each follower, with A and B in separate rows, these devices shared no centroid. Their bodies are their own follower's source (i_cos2 for A, i_cos3 for B), so A and B cannot share a well. The layout script draws the followers as n-well islands, each holding one finger of the replica, square and copy between two dummies, with a substrate ring on avss around every island. With nf fingers a device the islands stack A B B A, once for every two fingers, and the upper half takes the order c s r, so all six devices share the centre of the stack. Finger width, L and finger count are set once at the top of the cosine section.
 
-Finger width, L and finger count are set once at the top of the cosine section of the layout script. Against the placeholder sizes (nf = 2 of 5.14/4) the cell passes DRC and LVS and grows from 8510 to 10530 um^2. A trial at nf = 4 was also clean and measured 14572 um^2 (core configuration, drc and lvs only).
+A common centroid needs at least two fingers a device, and no two-finger squarer kept the shaper working. Two fingers of 2.57/4 widened the delta spread from 8.7% to 10.6%, two of 2.8 um and 7/5.4 in two fingers were also worse, and 10/7.7 in two fingers left the follower loops at -69 degrees (shaper_dc and stability, schematic; see the attempts under the cause of the delta drift). Each device therefore stays one finger of 5.14/4, and the stack is A under B with B in the order c s r, so the two squares sit one above the other and the replicas and copies are crossed. This is interdigitated across A and B, not common-centroid. Against the two-finger placeholder the A B B A stack passed DRC and LVS at 10530 um^2 (14572 um^2 at nf = 4), and the drawn cell with one finger a device measures 8510 um^2 (core configuration, drc and lvs).
 
 ## Model tables from a DC sweep
 
