@@ -13,19 +13,19 @@ outside CI. Every figure is as the bench printed it.
   v_x=0.47632, offset_lsb=-0.041258, inl_max_lsb=0.034874, dnl_max_lsb=0.069511, v_ref_c=0.23801, phi_ratio=0.012187, i_supply_ua=112.26, v0=0.11801, v1=0.12, t1=1.0513e-07, t2=1.0893e-07, v31=0.11997, tau_tri_ns=3.8031, residue_lsb=-0.012062
 
 - `signoff sim benches/design.toml shaper_headroom --corner ss_cold_1v98 --samples 0`
-  ov_pair_p_v=0.23588, ov_pair_n_v=0.12481, ov_replica_a_v=0.24076, ov_square_a_v=0.24707, ov_replica_b_v=0.24149, ov_square_b_v=0.059321, ov_shunt_a_v=0.012109, ov_shunt_b_v=0.0047732, sat_pair_p_v=0.70388, sat_pair_n_v=0.76191, sat_replica_a_v=0.25594, sat_square_a_v=0.84585, sat_replica_b_v=0.27467, sat_square_b_v=0.84762, sat_sink_a_v=0.54797, sat_sink_b_v=0.54061, sat_feed_a_v=0.049873, sat_feed_b_v=0.051189, sat_tail_casc_v=0.56451
+  ov_pair_p_c0_v=0.23588, sat_pair_p_c0_v=0.76079, ov_pair_n_c0_v=0.2352, sat_pair_n_c0_v=0.76191, ov_replica_a_c0_v=0.24204, sat_replica_a_c0_v=0.25594, ov_replica_b_c0_v=0.24149, sat_replica_b_c0_v=0.2881, ov_square_a_c0_v=0.24707, sat_square_a_c0_v=0.84585, ov_square_b_c0_v=0.23645, sat_square_b_c0_v=0.84762, ov_copy_a_c0_v=0.24707, sat_copy_a_c0_v=0.23893, ov_copy_b_c0_v=0.23646, sat_copy_b_c0_v=0.2407, ov_shunt_a_c0_v=0.04203, sat_shunt_a_c0_v=1.0123, ov_shunt_b_c0_v=0.0047732, sat_shunt_b_c0_v=1.024, ov_sink_a_c0_v=0.026365, sat_sink_a_c0_v=0.57797, ov_sink_b_c0_v=0.026365, sat_sink_b_c0_v=0.54061, ov_feed_a_c0_v=0.14777, sat_feed_a_c0_v=0.05236, ov_feed_a_casc_c0_v=-0.0021115, sat_feed_a_casc_c0_v=0.64444, ov_feed_b_c0_v=0.14775, sat_feed_b_c0_v=0.052421 and 51 more
 
 - `signoff sim benches/design.toml combiner_tran --corner ss_cold_1v98 --samples 0`
   sin_diff_mv_0=159.82, cos_diff_mv_0=319.63, sin_diff_mv_1=319.22, cos_diff_mv_1=160.22, sin_diff_mv_2=319.62, cos_diff_mv_2=-159.06, sin_diff_mv_3=160.16, cos_diff_mv_3=-319.28, sin_diff_mv_4=-159.05, cos_diff_mv_4=-319.62, sin_diff_mv_5=-319.22, cos_diff_mv_5=-160.22, sin_diff_mv_6=-319.62, cos_diff_mv_6=159.12, sin_diff_mv_7=-160.16, cos_diff_mv_7=319.28, load_kohm=9.1252, routing_errors=0, residue_pct=4.4512, load_tau_ns=8.9659, residue_pole_pct=3.1507, edge_delay_ns=1.302, edge_delay_spread_ns=2.896, drain_glitch_mv=3.3235, drain_lift_mv=19.38, driver_current_ua=1.4716, off_current_na=0.053084
 
 - `signoff sim benches/design.toml stability --corner ss_cold_1v98 --samples 0`
-  dc_gain_a=47.622..54.196, ugf_a=5.8696e+07..1.0051e+08, phase_ugf_a=-98.295..-92.286, loop_gain_a_db_code0=54.196, ugf_a_mhz_code0=100.5, phase_margin_a_deg_code0=81.705, dc_gain_b=50.175..58.91, ugf_b=6.9141e+07..9.5816e+07, phase_ugf_b=-107.7..-102.98, loop_gain_b_db_code0=50.175, ugf_b_mhz_code0=69.141, phase_margin_b_deg_code0=77.021, loop_gain_a_db_code127=47.622, ugf_a_mhz_code127=58.696, phase_margin_a_deg_code127=87.714, loop_gain_b_db_code127=58.91, ugf_b_mhz_code127=95.816, phase_margin_b_deg_code127=72.304, phase_margin_min_deg=72.304
+  loop_gain_a_db_code0=54.197, ugf_a_code0=1.0049e+08, phase_ugf_a_code0=-98.309, ugf_a_mhz_code0=100.49, phase_margin_a_deg_code0=81.691, loop_gain_b_db_code0=50.175, ugf_b_code0=6.9125e+07, phase_ugf_b_code0=-103, ugf_b_mhz_code0=69.125, phase_margin_b_deg_code0=77.001, loop_gain_a_db_code127=47.622, ugf_a_code127=5.8679e+07, phase_ugf_a_code127=-92.309, ugf_a_mhz_code127=58.679, phase_margin_a_deg_code127=87.691, loop_gain_b_db_code127=58.91, ugf_b_code127=9.5795e+07, phase_ugf_b_code127=-107.71, ugf_b_mhz_code127=95.795, phase_margin_b_deg_code127=72.287, loop_gain_bank_db=25.451, ugf_bank=9.1221e+05, phase_ugf_bank=-93.051, ugf_bank_mhz=0.91221, phase_margin_bank_deg=86.949, reference_loop_gain_db=-4.588, reference_loop_peak_db=-4.588, phase_margin_min_deg=72.287
 
 - `signoff sim benches/design.toml ramp --corner ss_cold_1v98 --samples 0`
   ramp_level=0.17881, ramp_settled=9.419e-06, ref_start_us=0, dip_level=0.17881, dip_settled=3.3602e-05, dip_start_us=1.6017, level_change_pct=0
 
 - `signoff sim benches/design.toml whole --corner ss_cold_1v98 --samples 0`
-  avdd_current=-0.00022733, avdd_voltage=1.98, avdd_power_uw=450.12, sine_sfdr_dbc=47.691, peak_ratio=0.84931, phase_error_deg=8.9144e-05, amplitude_mismatch_pct=0.0074053, clip_pct=-0.084633, sine_thd_pct=1.0861, sine_peak_mv=211.14, settle_error_pct=0.00081027, cm_step_mv=4.7986, wake_peak_ratio=1.2621, ref_start_us=1.75, tri_tau_ns=3.016
+  avdd_current=-0.00022733, avdd_voltage=1.98, avdd_power_uw=450.12, sine_sfdr_dbc=47.691, peak_ratio=0.83653, phase_error_deg=8.9144e-05, amplitude_mismatch_pct=0.0074053, clip_pct=0.3973, sine_thd_pct=1.0861, sine_spur_order=9, sine_peak_mv=211.14, settle_error_pct=0.00081027, cm_step_mv=4.7986, wake_peak_ratio=1.2621, ref_start_us=1.75, tri_tau_ns=3.016
 
 ## ff_hot_1v62 (ff, 1.62 V, 85 C, low R and C)
 
@@ -36,19 +36,19 @@ outside CI. Every figure is as the bench printed it.
   v_x=0.4866, offset_lsb=0.030762, inl_max_lsb=0.024783, dnl_max_lsb=0.046001, v_ref_c=0.24342, phi_ratio=0.012201, i_supply_ua=112.3, v0=0.12081, v1=0.12262, t1=1.1084e-07, t2=1.1531e-07, v31=0.12257, tau_tri_ns=4.4759, residue_lsb=-0.025648
 
 - `signoff sim benches/design.toml shaper_headroom --corner ff_hot_1v62 --samples 0`
-  ov_pair_p_v=0.45816, ov_pair_n_v=0.26763, ov_replica_a_v=0.45404, ov_square_a_v=0.46797, ov_replica_b_v=0.45726, ov_square_b_v=0.14663, ov_shunt_a_v=0.073135, ov_shunt_b_v=0.071117, sat_pair_p_v=0.37466, sat_pair_n_v=0.45561, sat_replica_a_v=0.080734, sat_square_a_v=0.5772, sat_replica_b_v=0.10599, sat_square_b_v=0.58079, sat_sink_a_v=0.40434, sat_sink_b_v=0.40231, sat_feed_a_v=0.0085546, sat_feed_b_v=0.071965, sat_tail_casc_v=0.039559
+  ov_pair_p_c0_v=0.45816, sat_pair_p_c0_v=0.45377, ov_pair_n_c0_v=0.45695, sat_pair_n_c0_v=0.45561, ov_replica_a_c0_v=0.45933, sat_replica_a_c0_v=0.080734, ov_replica_b_c0_v=0.45726, sat_replica_b_c0_v=0.12498, ov_square_a_c0_v=0.46797, sat_square_a_c0_v=0.5772, ov_square_b_c0_v=0.44861, sat_square_b_c0_v=0.58079, ov_copy_a_c0_v=0.46798, sat_copy_a_c0_v=0.075195, ov_copy_b_c0_v=0.44861, sat_copy_b_c0_v=0.078791, ov_shunt_a_c0_v=0.12439, sat_shunt_a_c0_v=0.87394, ov_shunt_b_c0_v=0.071117, sat_shunt_b_c0_v=0.89604, ov_sink_a_c0_v=0.10705, sat_sink_a_c0_v=0.45576, ov_sink_b_c0_v=0.10705, sat_sink_b_c0_v=0.40231, ov_feed_a_c0_v=0.28005, sat_feed_a_c0_v=0.071668, ov_feed_a_casc_c0_v=0.064411, sat_feed_a_casc_c0_v=0.16667, ov_feed_b_c0_v=0.28008, sat_feed_b_c0_v=0.071982 and 51 more
 
 - `signoff sim benches/design.toml combiner_tran --corner ff_hot_1v62 --samples 0`
   sin_diff_mv_0=136.66, cos_diff_mv_0=273.27, sin_diff_mv_1=273.26, cos_diff_mv_1=136.67, sin_diff_mv_2=273.27, cos_diff_mv_2=-136.63, sin_diff_mv_3=136.67, cos_diff_mv_3=-273.26, sin_diff_mv_4=-136.63, cos_diff_mv_4=-273.27, sin_diff_mv_5=-273.26, cos_diff_mv_5=-136.67, sin_diff_mv_6=-273.27, cos_diff_mv_6=136.63, sin_diff_mv_7=-136.67, cos_diff_mv_7=273.26, load_kohm=7.3283, routing_errors=0, residue_pct=0.85616, load_tau_ns=5.689, residue_pole_pct=0.43001, edge_delay_ns=3.2764, edge_delay_spread_ns=1.0685, drain_glitch_mv=3.7253, drain_lift_mv=32.395, driver_current_ua=1.2408, off_current_na=0.12921
 
 - `signoff sim benches/design.toml stability --corner ff_hot_1v62 --samples 0`
-  dc_gain_a=44.637..46.045, ugf_a=3.1764e+07..9.2454e+07, phase_ugf_a=-124.17..-109.37, loop_gain_a_db_code0=46.045, ugf_a_mhz_code0=92.454, phase_margin_a_deg_code0=70.63, dc_gain_b=45.038..53.851, ugf_b=7.0951e+07..9.0095e+07, phase_ugf_b=-120.59..-116.62, loop_gain_b_db_code0=45.038, ugf_b_mhz_code0=70.951, phase_margin_b_deg_code0=63.381, loop_gain_a_db_code127=44.637, ugf_a_mhz_code127=31.764, phase_margin_a_deg_code127=55.834, loop_gain_b_db_code127=53.851, ugf_b_mhz_code127=90.095, phase_margin_b_deg_code127=59.413, phase_margin_min_deg=55.834
+  loop_gain_a_db_code0=46.045, ugf_a_code0=9.2408e+07, phase_ugf_a_code0=-109.43, ugf_a_mhz_code0=92.408, phase_margin_a_deg_code0=70.574, loop_gain_b_db_code0=45.038, ugf_b_code0=7.093e+07, phase_ugf_b_code0=-116.67, ugf_b_mhz_code0=70.93, phase_margin_b_deg_code0=63.329, loop_gain_a_db_code127=44.637, ugf_a_code127=3.1774e+07, phase_ugf_a_code127=-124.18, ugf_a_mhz_code127=31.774, phase_margin_a_deg_code127=55.817, loop_gain_b_db_code127=53.851, ugf_b_code127=9.0071e+07, phase_ugf_b_code127=-120.63, ugf_b_mhz_code127=90.071, phase_margin_b_deg_code127=59.368, loop_gain_bank_db=18.169, ugf_bank=8.3007e+05, phase_ugf_bank=-97.494, ugf_bank_mhz=0.83007, phase_margin_bank_deg=82.506, reference_loop_gain_db=-4.7882, reference_loop_peak_db=-4.7882, phase_margin_min_deg=55.817
 
 - `signoff sim benches/design.toml ramp --corner ff_hot_1v62 --samples 0`
   ramp_level=0.3054, ramp_settled=9.7749e-06, ref_start_us=0, dip_level=0.3054, dip_settled=3.3269e-05, dip_start_us=1.2692, level_change_pct=0
 
 - `signoff sim benches/design.toml whole --corner ff_hot_1v62 --samples 0`
-  avdd_current=-0.00037778, avdd_voltage=1.62, avdd_power_uw=612.01, sine_sfdr_dbc=45.464, peak_ratio=1.1133, phase_error_deg=0.00018686, amplitude_mismatch_pct=0.00086812, clip_pct=-0.38951, sine_thd_pct=0.84057, sine_peak_mv=276.77, settle_error_pct=0.0022718, cm_step_mv=6.3356, wake_peak_ratio=1.0105, ref_start_us=1.625, tri_tau_ns=3.5397
+  avdd_current=-0.00037778, avdd_voltage=1.62, avdd_power_uw=612.01, sine_sfdr_dbc=45.464, peak_ratio=1.0966, phase_error_deg=0.00018686, amplitude_mismatch_pct=0.00086812, clip_pct=-1.4619, sine_thd_pct=0.84057, sine_spur_order=5, sine_peak_mv=276.77, settle_error_pct=0.0022718, cm_step_mv=6.3356, wake_peak_ratio=1.0105, ref_start_us=1.625, tri_tau_ns=3.5397
 
 ## ss_cold_low_rc (ss, 1.62 V, -40 C, low R and C)
 
@@ -59,19 +59,19 @@ outside CI. Every figure is as the bench printed it.
   v_x=0.38613, offset_lsb=-0.040764, inl_max_lsb=0.034802, dnl_max_lsb=0.069204, v_ref_c=0.19295, phi_ratio=0.012187, i_supply_ua=111.23, v0=0.095666, v1=0.097279, t1=1.0824e-07, t2=1.1105e-07, v31=0.097275, tau_tri_ns=2.8108, residue_lsb=-0.0025859
 
 - `signoff sim benches/design.toml shaper_headroom --corner ss_cold_low_rc --samples 0`
-  ov_pair_p_v=0.27007, ov_pair_n_v=0.14988, ov_replica_a_v=0.27564, ov_square_a_v=0.28248, ov_replica_b_v=0.27642, ov_square_b_v=0.078288, ov_shunt_a_v=0.024986, ov_shunt_b_v=0.017133, sat_pair_p_v=0.7275, sat_pair_n_v=0.78558, sat_replica_a_v=0.26775, sat_square_a_v=0.87156, sat_replica_b_v=0.28777, sat_square_b_v=0.8736, sat_sink_a_v=0.55452, sat_sink_b_v=0.54664, sat_feed_a_v=0.032814, sat_feed_b_v=0.043165, sat_tail_casc_v=0.11937
+  ov_pair_p_c0_v=0.27007, sat_pair_p_c0_v=0.7844, ov_pair_n_c0_v=0.26933, sat_pair_n_c0_v=0.78558, ov_replica_a_c0_v=0.27701, sat_replica_a_c0_v=0.26775, ov_replica_b_c0_v=0.27642, sat_replica_b_c0_v=0.30198, ov_square_a_c0_v=0.28248, sat_square_a_c0_v=0.87156, ov_square_b_c0_v=0.27094, sat_square_b_c0_v=0.8736, ov_copy_a_c0_v=0.28248, sat_copy_a_c0_v=0.25334, ov_copy_b_c0_v=0.27094, sat_copy_b_c0_v=0.25538, ov_shunt_a_c0_v=0.056885, sat_shunt_a_c0_v=1.0554, ov_shunt_b_c0_v=0.017133, sat_shunt_b_c0_v=1.0694, ov_sink_a_c0_v=0.038997, sat_sink_a_c0_v=0.58653, ov_sink_b_c0_v=0.038997, sat_sink_b_c0_v=0.54664, ov_feed_a_c0_v=0.17194, sat_feed_a_c0_v=0.044356, ov_feed_a_casc_c0_v=0.021514, sat_feed_a_casc_c0_v=0.20436, ov_feed_b_c0_v=0.17192, sat_feed_b_c0_v=0.044499 and 51 more
 
 - `signoff sim benches/design.toml combiner_tran --corner ss_cold_low_rc --samples 0`
   sin_diff_mv_0=103.8, cos_diff_mv_0=207.59, sin_diff_mv_1=207.58, cos_diff_mv_1=103.81, sin_diff_mv_2=207.59, cos_diff_mv_2=-103.79, sin_diff_mv_3=103.81, cos_diff_mv_3=-207.58, sin_diff_mv_4=-103.79, cos_diff_mv_4=-207.59, sin_diff_mv_5=-207.58, cos_diff_mv_5=-103.81, sin_diff_mv_6=-207.59, cos_diff_mv_6=103.79, sin_diff_mv_7=-103.81, cos_diff_mv_7=207.58, load_kohm=6.8527, routing_errors=0, residue_pct=0.77249, load_tau_ns=5.2794, residue_pole_pct=0.28175, edge_delay_ns=4.0013, edge_delay_spread_ns=1.9698, drain_glitch_mv=14.26, drain_lift_mv=21.386, driver_current_ua=1.1509, off_current_na=0.04296
 
 - `signoff sim benches/design.toml stability --corner ss_cold_low_rc --samples 0`
-  dc_gain_a=47.544..54.336, ugf_a=5.9781e+07..1.0521e+08, phase_ugf_a=-110.72..-110.39, loop_gain_a_db_code0=54.336, ugf_a_mhz_code0=105.21, phase_margin_a_deg_code0=69.283, dc_gain_b=50.517..58.899, ugf_b=8.0371e+07..1.0505e+08, phase_ugf_b=-120.56..-116.51, loop_gain_b_db_code0=50.517, ugf_b_mhz_code0=80.371, phase_margin_b_deg_code0=63.493, loop_gain_a_db_code127=47.544, ugf_a_mhz_code127=59.781, phase_margin_a_deg_code127=69.613, loop_gain_b_db_code127=58.899, ugf_b_mhz_code127=105.05, phase_margin_b_deg_code127=59.44, phase_margin_min_deg=59.44
+  loop_gain_a_db_code0=54.336, ugf_a_code0=1.0517e+08, phase_ugf_a_code0=-110.75, ugf_a_mhz_code0=105.17, phase_margin_a_deg_code0=69.245, loop_gain_b_db_code0=50.517, ugf_b_code0=8.0356e+07, phase_ugf_b_code0=-116.54, ugf_b_mhz_code0=80.356, phase_margin_b_deg_code0=63.458, loop_gain_a_db_code127=47.544, ugf_a_code127=5.978e+07, phase_ugf_a_code127=-110.42, ugf_a_mhz_code127=59.78, phase_margin_a_deg_code127=69.578, loop_gain_b_db_code127=58.899, ugf_b_code127=1.0503e+08, phase_ugf_b_code127=-120.59, ugf_b_mhz_code127=105.03, phase_margin_b_deg_code127=59.408, loop_gain_bank_db=16.591, ugf_bank=1.0971e+06, phase_ugf_bank=-98.807, ugf_bank_mhz=1.0971, phase_margin_bank_deg=81.193, reference_loop_gain_db=-4.4445, reference_loop_peak_db=-4.4445, phase_margin_min_deg=59.408
 
 - `signoff sim benches/design.toml ramp --corner ss_cold_low_rc --samples 0`
   ramp_level=0.1945, ramp_settled=1.0552e-05, ref_start_us=0.55222, dip_level=0.1945, dip_settled=3.3478e-05, dip_start_us=1.4784, level_change_pct=0
 
 - `signoff sim benches/design.toml whole --corner ss_cold_low_rc --samples 0`
-  avdd_current=-0.00030053, avdd_voltage=1.62, avdd_power_uw=486.86, sine_sfdr_dbc=43.162, peak_ratio=0.84319, phase_error_deg=0.00014817, amplitude_mismatch_pct=0.0014705, clip_pct=-2.3729, sine_thd_pct=1.2687, sine_peak_mv=209.62, settle_error_pct=0.52658, cm_step_mv=4.6922, wake_peak_ratio=1.2187, ref_start_us=1.625, tri_tau_ns=2.4933
+  avdd_current=-0.00030053, avdd_voltage=1.62, avdd_power_uw=486.86, sine_sfdr_dbc=43.162, peak_ratio=0.8305, phase_error_deg=0.00014817, amplitude_mismatch_pct=0.0014705, clip_pct=1.0785, sine_thd_pct=1.2687, sine_spur_order=5, sine_peak_mv=209.62, settle_error_pct=0.52658, cm_step_mv=4.6922, wake_peak_ratio=1.2187, ref_start_us=1.625, tri_tau_ns=2.4933
 
 ## ff_hot_high_rc (ff, 1.98 V, 85 C, high R and C)
 
@@ -82,16 +82,16 @@ outside CI. Every figure is as the bench printed it.
   v_x=0.598, offset_lsb=0.030106, inl_max_lsb=0.024498, dnl_max_lsb=0.04647, v_ref_c=0.29914, phi_ratio=0.012201, i_supply_ua=112.92, v0=0.14846, v1=0.15069, t1=1.1384e-07, t2=1.2063e-07, v31=0.15057, tau_tri_ns=6.7877, residue_lsb=-0.050043
 
 - `signoff sim benches/design.toml shaper_headroom --corner ff_hot_high_rc --samples 0`
-  ov_pair_p_v=0.4046, ov_pair_n_v=0.22899, ov_replica_a_v=0.40063, ov_square_a_v=0.41434, ov_replica_b_v=0.40409, ov_square_b_v=0.11776, ov_shunt_a_v=0.061752, ov_shunt_b_v=0.054782, sat_pair_p_v=0.34167, sat_pair_n_v=0.42116, sat_replica_a_v=0.062174, sat_square_a_v=0.53982, sat_replica_b_v=0.085505, sat_square_b_v=0.54287, sat_sink_a_v=0.40356, sat_sink_b_v=0.39657, sat_feed_a_v=0.075875, sat_feed_b_v=0.079754, sat_tail_casc_v=0.52863
+  ov_pair_p_c0_v=0.4046, sat_pair_p_c0_v=0.4194, ov_pair_n_c0_v=0.40348, sat_pair_n_c0_v=0.42116, ov_replica_a_c0_v=0.40636, sat_replica_a_c0_v=0.062174, ov_replica_b_c0_v=0.40409, sat_replica_b_c0_v=0.10339, ov_square_a_c0_v=0.41434, sat_square_a_c0_v=0.53982, ov_square_b_c0_v=0.39611, sat_square_b_c0_v=0.54287, ov_copy_a_c0_v=0.41435, sat_copy_a_c0_v=0.054031, ov_copy_b_c0_v=0.39611, sat_copy_b_c0_v=0.05708, ov_shunt_a_c0_v=0.10447, sat_shunt_a_c0_v=0.80941, ov_shunt_b_c0_v=0.054782, sat_shunt_b_c0_v=0.82766, ov_sink_a_c0_v=0.089456, sat_sink_a_c0_v=0.44639, ov_sink_b_c0_v=0.089456, sat_sink_b_c0_v=0.39657, ov_feed_a_c0_v=0.24393, sat_feed_a_c0_v=0.079708, ov_feed_a_casc_c0_v=0.034986, sat_feed_a_casc_c0_v=0.64848, ov_feed_b_c0_v=0.24395, sat_feed_b_c0_v=0.079835 and 51 more
 
 - `signoff sim benches/design.toml combiner_tran --corner ff_hot_high_rc --samples 0`
   sin_diff_mv_0=192.95, cos_diff_mv_0=385.86, sin_diff_mv_1=385.21, cos_diff_mv_1=193.63, sin_diff_mv_2=385.86, cos_diff_mv_2=-191.62, sin_diff_mv_3=193.56, cos_diff_mv_3=-385.26, sin_diff_mv_4=-191.62, cos_diff_mv_4=-385.86, sin_diff_mv_5=-385.2, cos_diff_mv_5=-193.62, sin_diff_mv_6=-385.86, cos_diff_mv_6=191.68, sin_diff_mv_7=-193.56, cos_diff_mv_7=385.26, load_kohm=9.7905, routing_errors=0, residue_pct=4.6664, load_tau_ns=9.4665, residue_pole_pct=3.7828, edge_delay_ns=0.92266, edge_delay_spread_ns=1.8052, drain_glitch_mv=6.2887, drain_lift_mv=26.92, driver_current_ua=1.6053, off_current_na=0.15688
 
 - `signoff sim benches/design.toml stability --corner ff_hot_high_rc --samples 0`
-  dc_gain_a=44.484..46.979, ugf_a=5.1946e+07..9.0248e+07, phase_ugf_a=-97.285..-91.612, loop_gain_a_db_code0=44.484, ugf_a_mhz_code0=90.248, phase_margin_a_deg_code0=82.716, dc_gain_b=43.484..52.78, ugf_b=6.1405e+07..8.3017e+07, phase_ugf_b=-107.47..-103.13, loop_gain_b_db_code0=43.484, ugf_b_mhz_code0=61.405, phase_margin_b_deg_code0=76.87, loop_gain_a_db_code127=46.979, ugf_a_mhz_code127=51.947, phase_margin_a_deg_code127=88.388, loop_gain_b_db_code127=52.78, ugf_b_mhz_code127=83.017, phase_margin_b_deg_code127=72.534, phase_margin_min_deg=72.534
+  loop_gain_a_db_code0=44.484, ugf_a_code0=9.0201e+07, phase_ugf_a_code0=-97.311, ugf_a_mhz_code0=90.201, phase_margin_a_deg_code0=82.689, loop_gain_b_db_code0=43.484, ugf_b_code0=6.1384e+07, phase_ugf_b_code0=-103.16, ugf_b_mhz_code0=61.384, phase_margin_b_deg_code0=76.841, loop_gain_a_db_code127=46.979, ugf_a_code127=5.1924e+07, phase_ugf_a_code127=-91.637, ugf_a_mhz_code127=51.924, phase_margin_a_deg_code127=88.363, loop_gain_b_db_code127=52.78, ugf_b_code127=8.2993e+07, phase_ugf_b_code127=-107.49, ugf_b_mhz_code127=82.993, phase_margin_b_deg_code127=72.511, loop_gain_bank_db=24.467, ugf_bank=6.8735e+05, phase_ugf_bank=-93.62, ugf_bank_mhz=0.68735, phase_margin_bank_deg=86.38, reference_loop_gain_db=-4.7813, reference_loop_peak_db=-4.7813, phase_margin_min_deg=72.511
 
 - `signoff sim benches/design.toml ramp --corner ff_hot_high_rc --samples 0`
   ramp_level=0.2816, ramp_settled=8.9965e-06, ref_start_us=0, dip_level=0.2816, dip_settled=3.3457e-05, dip_start_us=1.4571, level_change_pct=0
 
 - `signoff sim benches/design.toml whole --corner ff_hot_high_rc --samples 0`
-  avdd_current=-0.00028641, avdd_voltage=1.98, avdd_power_uw=567.1, sine_sfdr_dbc=41.114, peak_ratio=1.1236, phase_error_deg=6.3841e-05, amplitude_mismatch_pct=0.0026031, clip_pct=1.1938, sine_thd_pct=1.7269, sine_peak_mv=279.33, settle_error_pct=0.0058515, cm_step_mv=5.3852, wake_peak_ratio=1.1703, ref_start_us=1.9375, tri_tau_ns=4.1919
+  avdd_current=-0.00028641, avdd_voltage=1.98, avdd_power_uw=567.1, sine_sfdr_dbc=41.114, peak_ratio=1.1067, phase_error_deg=6.3841e-05, amplitude_mismatch_pct=0.0026031, clip_pct=-1.2113, sine_thd_pct=1.7269, sine_spur_order=3, sine_peak_mv=279.33, settle_error_pct=0.0058515, cm_step_mv=5.3852, wake_peak_ratio=1.1703, ref_start_us=1.9375, tri_tau_ns=4.1919
