@@ -6,8 +6,9 @@ requirements and the plan alone. Each finding below was shown with a failing
 case, and the plan now carries its fix. Later cases, found on a second reading
 of the plan, follow in the second table. The third table holds the review of
 the first cut of the circuits, worked from its netlists and its sign-off run,
-and the fourth the review of the changed dual shaper, made with the
-requirements and the changed plan alone.
+the fourth the review of the changed dual shaper, made with the
+requirements and the changed plan alone, and the fifth the review of the
+landed design.
 
 Findings on the plan
 --------------------
@@ -296,3 +297,96 @@ Review of the changed dual shaper
      - Low
      - Added to the crossing runs (ff, 85 C, 1.62 V).
      - make crossings (doc/crossings.md).
+
+Review of the landed design
+---------------------------
+
+The fifth table was worked from the landed netlists, layout script and benches
+and from a clean-clone sign-off run of the landed design, whose figures it
+quotes (extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The dual shaper does not track by ratio over the corners. delta moves
+       from -3.0% (slow_cold) to +5.7% (fast_hot) and alpha/gamma from -1.75%
+       to +1.35%, so the every-corner SFDR holds with 2.1 dB to spare at
+       nominal only. Square B falls to 0.061 V of overdrive at code 127 at
+       slow_cold (0.059 V at ss, -40 C, 1.98 V), below the plan's strong
+       inversion.
+     - High
+     - Not fixed. The lvt card's mobility rises with the gate field, and the
+       pair and the reference follow a slope of the law while the squarer
+       follows its curvature, so delta drifts by about a V_r / 2 as V_r scales
+       with 1/(k'R) (design notes, shaper headroom and the cause of the delta
+       drift, with the overdrive table at five corners). Eight attempts are
+       recorded there; none tracks within the power budget. A squarer that
+       samples its law at two densities gave a spread of 2.6% at DC but needs
+       68 uA more, two more follower loops and new feed ports, and stands as
+       the proposed fix.
+     - shaper_alpha_gamma, shaper_delta, shaper_phi and core_static_sfdr rows
+       (pending); new project row shaper_headroom, the least overdrive of the
+       square-law devices at codes 0 and 127, at least 0.1 V at every corner
+       (pending).
+   * - 2
+     - The mismatch run is at tt and the every-corner row nominal, so no run
+       shows a part with an ordinary draw at slow_cold or fast_hot, where 9 and
+       3 of 30 samples fall under 40 dBc.
+     - High
+     - `make yield` runs the whole bench over 30 fixed-seed samples at
+       slow_cold and at fast_hot on the extracted core, outside CI, and writes
+       doc/yield.md (worst sample, the largest spur's mean and sigma, samples
+       under 40 dBc and the limiting harmonic). The shaper's mismatch is not
+       reduced, so the corners still miss with an ordinary draw: 8 of 30
+       samples under 40 dBc at slow_cold (worst 36.1 dBc) and 3 of 30 at
+       fast_hot (worst 38.2 dBc).
+     - make yield (doc/yield.md); shaper mismatch rows (pending).
+   * - 3
+     - clip_pct compared the crests, drawn by the cosine shaper, with a sine
+       fitted to samples drawn by the sine shaper, so it read the
+       alpha/gamma error (-2.19% at slow_cold) and would pass 2% of real
+       compression.
+     - High
+     - clip_pct now fits a sine to the crest shaper's own samples (octants 1,
+       2, 5 and 6, found from the record's phase) 25 degrees or more from the
+       crest, leaves out the first sample after a swap, and reports the worst
+       crest. A record with 2% of crest compression and a 1.75% gain step
+       between the shapers reads 2% for either sign of the step. The
+       sign-off run reads 0.954% at slow_cold, most of it the cosine
+       shaper's own delta error between the crest and 45 degrees.
+     - no_clipping row; tests/test_waveform.py.
+   * - 4
+     - The followers' replica, square and copy devices (about 20 um^2 each)
+       were drawn side by side in two separate rows with no common centroid
+       across A and B.
+     - Medium
+     - Partly fixed. A common centroid needs two fingers a device, and every
+       two-finger squarer tried widened the delta spread or broke the follower
+       loops (design notes, cosine follower islands). Each device stays one
+       finger; A and B are stacked as well islands with dummies and a
+       substrate ring, B mirrored, so the two squares sit one above the other.
+       The script draws A B B A islands for any even finger count once the
+       loops allow larger devices.
+     - LVS and DRC of rebquad_cosine (core configuration); shaper mismatch
+       rows (pending).
+   * - 5
+     - The datasheet's run sentence held a pasted CI log with a machine path;
+       `.ci/run` stopped at its first pip call on Debian's externally managed
+       python3; the noise estimate left out the loads, which .noise counts as
+       noiseless.
+     - Low
+     - The datasheet generator reads the commit and the verdict from the CI
+       log and is tested on a log with make's lines around the verdict. The
+       Python packages go into build/venv (`make setup`, also in `.ci/run`),
+       and the venv's bin comes first on PATH. The noise bench adds the
+       loads' 4kT/R_L through their transimpedance from an AC run: 44.6 uV
+       of the 236 uV at tt.
+     - tests/test_datasheet.py; a clean-clone `.ci/run` with Debian's python3
+       first on PATH and an empty HOME; output_noise row.

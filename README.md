@@ -16,18 +16,19 @@ clk, rst_n, en, tw[23:0]
 
 ## Results
 
-The extracted column comes from the `signoff run signoff/rebquad.toml` of one run of `.ci/run` on a clean clone (commit e13ee68 for the model, logic, flow, noise and stability rows; earlier rows gave the same figures), with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners; the mismatch run was not repeated on the schematic. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/.
+The extracted column comes from the `signoff run signoff/rebquad.toml` of one run of `.ci/run` on a clean clone (commit 5902dc9, run with Debian's own python3 first on PATH and an empty HOME), with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners on the same circuit, before the clipping figure changed; the mismatch run was not repeated on the schematic. The shaper_headroom bench reads its devices by name from the shapers' schematic cores in every run, because the extraction adds capacitance only and leaves the operating point alone. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/.
 
 | Row | Limit | Schematic (worst, where) | Extracted core (worst, where) | Status |
 |---|---|---|---|---|
 | Sine SFDR at fclk/64, typical | at least 45 dBc | 49.1 dBc | 49.0 dBc | met |
 | Sine SFDR, every corner | at least 40 dBc | 42.7 dBc, slow_cold and fast_hot | 42.1 dBc, fast_hot (43.5 at slow_cold) | met |
-| Sine SFDR over the mismatch run | at least 38 dBc | not run | 41.3 dBc, sample 6 | met |
+| Sine SFDR over the mismatch run | at least 38 dBc | not run | 41.6 dBc, sample 24 | met |
+| Sine SFDR over 30 samples at slow_cold and fast_hot (`make yield`, outside CI) | at least 40 dBc (every corner) | not run | 36.1 dBc at slow_cold (8 of 30 under 40), 38.2 at fast_hot (3 of 30) | missed |
 | Sine SFDR after extraction (stretch) | at least 50 dBc | not run | 49.0 dBc, tt | missed (stretch) |
 | Quadrature phase error, mismatch run | within 1.5 deg | not run | 0.0072 deg, sample 5 | met |
 | Cosine to sine amplitude, mismatch run | within 2% | not run | -0.30%, sample 25 | met |
 | Sine peak over its typical value | 0.6 to 1.5 | 0.808 slow_cold, 1.119 fast_hot | 0.805 slow_cold, 1.122 fast_hot | met |
-| Peak compression at 1.62 V, slow and cold | at most 1% | -2.08% | -2.19% | met |
+| Peak compression at 1.62 V, slow and cold | at most 1% | not run with the present figure | 0.954% | met |
 | Output peaks from 3 us after enable | within 1% | 0.006% | 0.018%, slow_cold | met |
 | Reference start, enable to 1% of V(ref_c) | at most 2 us | 1.63 us, slow_cold | 1.81 us, slow_cold | met |
 | Reference start while avdd ramps, en high | at most 2 us | not run | 0.81 us, slow_cold (ramp bench) | met |
@@ -38,8 +39,9 @@ The extracted column comes from the `signoff run signoff/rebquad.toml` of one ru
 | Output common-mode step (own row) | at most 10 mV | 5.0 mV, fast_hot | 4.9 mV, fast_hot | met |
 | Wake overshoot (own row) | at most 1.2 | 1.243, slow_cold | 1.225, slow_cold | missed |
 | DAC INL over all 128 codes (own row) | at most 0.25 LSB | not run | 0.0009 LSB, tt | met |
-| Shaper parameters at the corners (own rows) | alpha/gamma 0.3%, beta and delta 1%, phi 0.003 | not run | alpha/gamma -1.75% slow_cold, delta +5.7% fast_hot, phi -0.0051 fast_hot; beta -0.65% met | missed |
-| Shaper mismatch, one sigma (own rows) | alpha/gamma 0.25%, beta and delta 0.4% | not run | 0.78%, 0.84%, 1.11% | missed |
+| Shaper parameters at the corners (own rows) | alpha/gamma 0.3%, beta and delta 1%, phi 0.003 | not run | alpha/gamma -1.75% slow_cold, delta +5.7% fast_hot, phi -0.0051 fast_hot; beta -0.61% met | missed |
+| Shaper mismatch, one sigma (own rows) | alpha/gamma 0.25%, beta and delta 0.4% | not run | 0.83%, 0.84%, 1.09% | missed |
+| Least overdrive of the square-law shaper devices at codes 0 and 127 (own row) | at least 0.1 V | 0.061 V, slow_cold (square B; 0.101 tt, 0.144 fast_hot) | same bench, schematic cores | missed |
 | Step residue at 31 ns (own row) | at most 1e-3 of I0 | not run | 2.2e-3, tt | missed |
 | Reference and DAC mismatch, one sigma (own rows) | 0.25%, 0.25%, 0.35% | 0.245%, 0.33%, 0.42% (bias_ratio) | not run | DAC met, the others missed |
 | Core static transfer SFDR (core configuration) | at least 48.1 dBc | not run | 52.2 tt, 44.9 slow_cold, 42.3 fast_hot | missed at the corners |
@@ -49,7 +51,7 @@ The extracted column comes from the `signoff run signoff/rebquad.toml` of one ru
 | Model SFDR at tw = 2^14 (own row) | at least 40 dBc | not run | 52.2 dBc, tt (model) | met |
 | Logic bench and reset test | no failure | not applicable | 0 failures (RTL, logic bench) | met |
 | Routed logic: violations, setup and hold slack at slow and fast | 0, at least 0 ns | not applicable | 0; 26.58 and 0.60 ns slow, 29.67 and 0.19 ns fast (routed logic, flow bench) | met |
-| Output noise, 977 Hz to 8 MHz (own row, estimate) | at most 500 uV rms | not run | 249 uV, fast_hot (232 at tt; noise bench) | met |
+| Output noise, 977 Hz to 8 MHz (own row, estimate) | at most 500 uV rms | not run | 253 uV, fast_hot (236 at tt, of which the loads give 44.6 uV; noise bench) | met |
 
 The core configuration (`signoff run signoff/rebquad_core.toml`) finds no DRC violation in the three drawn cells, matches each layout to its schematic (sine 26 devices and 12 ports, cosine 23 and 10, combiner 86 and 14), and extracts 6.7 pF of wiring in the sine cell, 0.31 pF in the cosine and 0.39 pF in the combiner. The cells measure 50192, 8510 and 7218 um^2. Its layout fault (a missing via in the combiner's gate cells) is caught by LVS. The main configuration holds the other three faults: the cosine follower without its Miller capacitor is caught by loop_stability at -54 deg, one half-LSB unit left out of DAC bit 5 by model_inl (0.34 LSB expected from the weights), and neg_cos decoded from octant bits 2 and 0 by the logic bench. The sign-off run reports all three caught.
 
@@ -147,8 +149,9 @@ Clock, reset, enable and the logic outputs reach the analog blocks through kit s
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each missed row with its worst figure. The main open points of the circuit are these:
 
-- The cosine curvature delta and the ratio alpha/gamma drift with the corner (delta from -3.0% to +5.7%), so the sine SFDR at slow_cold and fast_hot is 42 to 43.5 dBc rather than the 44 dBc we aimed for, and the core's static transfer misses the shaper share of the margin at both corners.
-- The shaper's mismatch is about three times its budget a sigma. The mismatch run still holds 41.3 dBc in its worst sample, but an extracted netlist can draw other samples, so this is not a margin.
+- The dual shaper does not track by ratio over the corners. The lvt card's mobility rises with the gate field, and the sine pair and the reference follow a slope of the law while the squarer follows its curvature, so delta drifts by about a V_r / 2 (a near 0.8 per volt) as V_r scales with 1/(k'R). Delta runs from -3.0% to +5.7% and alpha/gamma from -1.75% to +1.35%, so the sine SFDR at slow_cold and fast_hot is 42 to 43.5 dBc rather than 45, and the core's static transfer misses the shaper share of the margin at both corners. Square B falls to 0.061 V of overdrive at code 127 at slow_cold. Thirteen attempts are recorded in doc/design_notes.md. The closest, a squarer that samples its law at two densities as the reference does, gave a delta spread of 2.6% at DC but needs 68 uA more than the power budget leaves, two more follower loops and new feed ports.
+- The shaper's mismatch is about three times its budget a sigma. The tt mismatch run still holds 41.6 dBc in its worst sample, but at the corners 8 of 30 samples at slow_cold and 3 of 30 at fast_hot fall under 40 dBc (doc/yield.md, extracted core), with the third and fifth harmonics limiting.
+- The followers' devices stay one finger each, because every two-finger squarer widened the delta spread or broke the follower loops, so A and B are interdigitated in stacked well islands rather than common-centroid.
 - The wake overshoot reaches 1.225 at slow_cold, and the step residue at 31 ns is about twice its row.
 - The stability bench builds its loops from schematic subcircuits (the cosine's follower, the sine cell's core with the bank diode, the reference's loop), while the rest of the IP is simulated as in the sign-off. The bank diode is opened in a second sine core biased from a second reference, with its outputs into avss.
 - The model starts settled when en rises, so its records say nothing of the wake. Its residue shares are fitted at 8-code steps, so the sweep's SFDR above about 300 kHz, where steps reach 32 to 128 codes, is an extrapolation (doc/sweep.csv). Its THD at fclk/64 is 0.72%, above the 0.3% stretch row.
