@@ -16,7 +16,7 @@ clk, rst_n, en, tw[23:0]
 
 ## Results
 
-The extracted column comes from the `signoff run signoff/rebquad.toml` of one run of `.ci/run` on a clean clone (commit 5902dc9, run with Debian's own python3 first on PATH and an empty HOME), with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners on the same circuit, before the clipping figure changed; the mismatch run was not repeated on the schematic. The shaper_headroom bench reads its devices by name from the shapers' schematic cores in every run, because the extraction adds capacitance only and leaves the operating point alone. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/.
+The extracted column comes from the `signoff run signoff/rebquad.toml` of `.ci/run` on a clean clone, run with Debian's own python3 first on PATH and an empty HOME (two runs, commits 5902dc9 and faf0717, on the same sources and with the same figures), with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners on the same circuit, before the clipping figure changed; the mismatch run was not repeated on the schematic. The shaper_headroom bench reads its devices by name from the shapers' schematic cores in every run, because the extraction adds capacitance only and leaves the operating point alone. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/.
 
 | Row | Limit | Schematic (worst, where) | Extracted core (worst, where) | Status |
 |---|---|---|---|---|
@@ -160,7 +160,7 @@ The crossing runs (`make crossings`, doc/crossings.md, schematic) keep every blo
 
 ## Run time
 
-One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 2.6 CPU minutes of its ngspice process alone on the machine (156 s user time). The same run on the first cut's settings (sparse solver, 25 us) took 2.4 CPU minutes alone on the first cut's schematic, and the solver and length alone took a sixth off it while every figure stayed within 0.01 dB or 0.1% of its limit. With one device a finger, the extracted run took 10.3 CPU minutes, so `make extract` merges the fingers. A sign-off run of signoff/rebquad.toml took 14.3 minutes of wall time and 110 CPU minutes on 8 cores, and one of the core configuration 2.1 minutes and 4.8 CPU minutes. The whole of `.ci/run` on a clean clone with an empty HOME, with the model, logic, flow and noise benches and the four faults, took 24.6 and 24.4 minutes of wall time and 129.9 and 124.2 CPU minutes (user and system time of the run and its children) in two runs on 8 cores (commits 074988a and e13ee68), within the 150 CPU minutes we allow it, so we expect a little over an hour on a 2-core machine. One model bench at tt takes about 5.5 CPU minutes (settled states 2.1, step run 0.6, whole run 2.6), the flow bench about 2 and the logic bench 0.2.
+One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 2.6 CPU minutes alone on the machine (157 s of user and system time for `signoff sim signoff/rebquad.toml whole --corner tt -j 1`, commit faf0717). The same run on the first cut's settings (sparse solver, 25 us) took 2.4 CPU minutes alone on the first cut's schematic, and the solver and length alone took a sixth off it while every figure stayed within 0.01 dB or 0.1% of its limit. With one device a finger, the extracted run took 10.3 CPU minutes, so `make extract` merges the fingers. The whole of `.ci/run` on a clean clone with an empty HOME and Debian's own python3 first on PATH, with the model, logic, flow, noise and headroom benches and the four faults, took 25.0 minutes of wall time and 127.2 CPU minutes (user and system time of the run and its children) alone on 8 cores (commit faf0717), within the 150 CPU minutes we allow it, so we expect a little over an hour on a 2-core machine. An earlier run of the same sources (commit 5902dc9) shared the machine with `make yield` and took 38.1 minutes and 164.5 CPU minutes, because processes that share a core are charged more CPU time. `make yield` took 64 minutes of wall time and 204 CPU minutes on 4 cores. One model bench at tt takes about 5.5 CPU minutes (settled states 2.1, step run 0.6, whole run 2.6), the flow bench about 2 and the logic bench 0.2.
 
 ## Documents
 
