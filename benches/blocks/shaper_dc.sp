@@ -3,6 +3,10 @@ shaper DC transfer and fitted parameters
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/blocks/shaper_fixture.spice
 
+* SHAPERS
+x1 avdd 0 en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 rebquad_sine
+x2 avdd 0 en i_cos1 i_cos2 i_cos3 tri ref_c c_p c_n rebquad_cosine
+
 .control
 set num_threads=1
 

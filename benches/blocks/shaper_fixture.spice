@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 
 * ENABLE AND CODE
-* The swept code sets each bit's level, and every level reaches the DAC through 100 ohm
+* The code sets each bit's level, and every level reaches the DAC through 100 ohm
 * and a kit buffer, as the logic's outputs do.
 venable enable_source 0 {vdd}
 renable enable_source enable_pad 100
@@ -36,9 +36,6 @@ vm_avdd vdd avdd 0
 xreference avdd 0 en ib_dac ib_core rebquad_reference
 xdac avdd 0 en d0 d1 d2 d3 d4 d5 d6 ib_dac tri ref_s ref_c rebquad_dac
 
-* SHAPERS
-x1 avdd 0 en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 rebquad_sine
-x2 avdd 0 en i_cos1 i_cos2 i_cos3 tri ref_c c_p c_n rebquad_cosine
 
 * LOADS
 * the combiner's 2/0.15 switch in triode and 8.3 kohm load on every output

@@ -110,7 +110,8 @@ def report(corners, command, commit):
         "We run the whole bench (tw = 2^18, fclk/64, logic in Verilator) over fixed-seed mismatch samples at the "
         "two extreme corners. Each sample's largest spur is 10^(-SFDR/20) of the fundamental, and the table gives "
         f"its mean and sigma over the samples. Samples are counted against {FLOOR_DBC:g} dBc, the specification's "
-        "floor at every corner (its mismatch row asks 38 dBc at tt).",
+        "floor at every corner (its mismatch row asks 38 dBc at tt). An extracted netlist has the two shapers and "
+        "the combiner from their drawn layout (capacitance only) and the reference and DAC from their schematics.",
         "",
         "| Corner | Netlist | Samples | Worst SFDR (sample) | Spur mean | Spur sigma | Under 40 dBc | Largest spur (samples) |",
         "|---|---|---|---|---|---|---|---|",
