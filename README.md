@@ -40,7 +40,7 @@ The extracted column comes from the `signoff run signoff/rebquad.toml` of `.ci/r
 | Wake overshoot (own row) | at most 1.2 | 1.243, slow_cold | 1.225, slow_cold | missed |
 | DAC INL over all 128 codes (own row) | at most 0.25 LSB | not run | 0.0009 LSB, tt | met |
 | Shaper parameters at the corners (own rows) | alpha/gamma 0.3%, beta and delta 1%, phi 0.003 | not run | alpha/gamma -1.75% slow_cold, delta +5.7% fast_hot, phi -0.0051 fast_hot; beta -0.61% met | missed |
-| Shaper mismatch, one sigma (own rows) | alpha/gamma 0.25%, beta and delta 0.4% | not run | 0.83%, 0.84%, 1.09% | missed |
+| Shaper mismatch, one sigma (own rows) | alpha/gamma 0.25%, beta and delta 0.4% | not run | 0.83%, 0.84%, 1.09% (0.94%, 0.83%, 1.09% in the run of 91d21c3, whose shaper_dc deck places the shapers after the fixture's loads) | missed |
 | Least overdrive of the square-law shaper devices at codes 0 and 127 (own row) | at least 0.1 V | 0.061 V, slow_cold (square B; 0.101 tt, 0.144 fast_hot) | same bench, schematic cores | missed |
 | Step residue at 31 ns (own row) | at most 1e-3 of I0 | not run | 2.2e-3, tt | missed |
 | Reference and DAC mismatch, one sigma (own rows) | 0.25%, 0.25%, 0.35% | 0.245%, 0.33%, 0.42% (bias_ratio) | not run | DAC met, the others missed |
@@ -160,7 +160,7 @@ The crossing runs (`make crossings`, doc/crossings.md, schematic) keep every blo
 
 ## Run time
 
-One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 2.6 CPU minutes alone on the machine (157 s of user and system time for `signoff sim signoff/rebquad.toml whole --corner tt -j 1`, commit faf0717). The same run on the first cut's settings (sparse solver, 25 us) took 2.4 CPU minutes alone on the first cut's schematic, and the solver and length alone took a sixth off it while every figure stayed within 0.01 dB or 0.1% of its limit. With one device a finger, the extracted run took 10.3 CPU minutes, so `make extract` merges the fingers. The whole of `.ci/run` on a clean clone with an empty HOME and Debian's own python3 first on PATH, with the model, logic, flow, noise and headroom benches and the four faults, took 25.0 minutes of wall time and 127.2 CPU minutes (user and system time of the run and its children) alone on 8 cores (commit faf0717), within the 150 CPU minutes we allow it, so we expect a little over an hour on a 2-core machine. An earlier run of the same sources (commit 5902dc9) shared the machine with `make yield` and took 38.1 minutes and 164.5 CPU minutes, because processes that share a core are charged more CPU time. `make yield` took 64 minutes of wall time and 204 CPU minutes on 4 cores. One model bench at tt takes about 5.5 CPU minutes (settled states 2.1, step run 0.6, whole run 2.6), the flow bench about 2 and the logic bench 0.2.
+One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 2.6 CPU minutes alone on the machine (157 s of user and system time for `signoff sim signoff/rebquad.toml whole --corner tt -j 1`, commit faf0717). The same run on the first cut's settings (sparse solver, 25 us) took 2.4 CPU minutes alone on the first cut's schematic, and the solver and length alone took a sixth off it while every figure stayed within 0.01 dB or 0.1% of its limit. With one device a finger, the extracted run took 10.3 CPU minutes, so `make extract` merges the fingers. The whole of `.ci/run` on a clean clone with an empty HOME and Debian's own python3 first on PATH, with the model, logic, flow, noise and headroom benches and the four faults, took 25.0 and 24.8 minutes of wall time and 127.2 and 131.5 CPU minutes (user and system time of the run and its children) alone on 8 cores (commits faf0717 and 91d21c3), within the 150 CPU minutes we allow it, so we expect a little over an hour on a 2-core machine. An earlier run of the same sources (commit 5902dc9) shared the machine with `make yield` and took 38.1 minutes and 164.5 CPU minutes, because processes that share a core are charged more CPU time. `make yield` took 64 minutes of wall time and 204 CPU minutes on 4 cores. One model bench at tt takes about 5.5 CPU minutes (settled states 2.1, step run 0.6, whole run 2.6), the flow bench about 2 and the logic bench 0.2.
 
 ## Documents
 
