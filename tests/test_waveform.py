@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from rebquad import shaper
 from rebquad.spectrum import MeasurementError
 from rebquad.waveform import (clip_pct, common_mode_pp, settle_error_pct, start_time, step_time_constant,
                               wake_peak_ratio)
@@ -10,16 +11,31 @@ CYCLES = 4
 ANGLE = 2 * np.pi * CYCLES * (np.arange(N) + 0.25) / N
 
 
-def folded_record(step=0.0, top=1.0, bottom=1.0, shift=48, sign=1.0):
-    """Samples on the fold's states, the crest shaper's octants (sel set) scaled by 1 + step
-    and that shaper's crests cut to top and bottom of its own amplitude."""
-    state = (np.arange(N) + shift) % 64
-    octant = state // 8
-    crest_shaper = ((octant >> 1) ^ octant) & 1 == 1
-    gain = np.where(crest_shaper, 1.0 + step, 1.0)
-    value = gain * np.sin(2 * np.pi * state / 64 + 0.003)
-    value = np.clip(value, -bottom * gain, top * gain)
+def folded_record(step=0.0, top=1.0, bottom=1.0, shift=48, sign=1.0, delta=0.0, ratio=0.0, phi=0.0,
+                  steps=64, cycles=CYCLES):
+    """Sine output of the dual shaper on the fold's states, with shape errors of the cosine
+    shaper (delta relative, phi absolute, alpha/gamma relative), its octants scaled by
+    1 + step and the crests cut to top and bottom of the crest's height."""
+    state = (np.arange(steps * cycles) + shift) % steps
+    # half an LSB of phase puts x at (code + 0.5) / 256
+    theta = 2 * np.pi * state / steps + np.pi / 1024
+
+    def crest_law(x):
+        return (1.0 + step) / (1.0 + ratio) * shaper.cosine_segment(
+            x, delta=shaper.DELTA * (1.0 + delta), phi=shaper.PHI + phi)
+
+    value, _ = shaper.octant_outputs(theta, cosine=crest_law)
+    height = crest_law(0.5 / 256)
+    value = np.clip(value, -bottom * height, top * height)
     return 0.6 + sign * 0.25 * value
+
+
+# delta, alpha/gamma and phi errors of the shapers at the corners
+CORNER_ERRORS = {
+    "tt": (0.019, 0.0045, -0.0006),
+    "slow_cold": (-0.030, -0.0175, 0.0032),
+    "fast_hot": (0.057, 0.0135, -0.0051),
+}
 
 
 def test_clean_folded_sine_has_no_clipping():
@@ -29,6 +45,42 @@ def test_clean_folded_sine_has_no_clipping():
 @pytest.mark.parametrize("step", [0.0175, -0.0175])
 def test_gain_step_between_shapers_reads_no_clipping(step):
     assert abs(clip_pct(folded_record(step=step), CYCLES)) < 0.05
+
+
+@pytest.mark.parametrize("delta", [0.06, -0.06])
+@pytest.mark.parametrize("phi", [0.01, 0.0, -0.01])
+def test_shape_errors_of_the_crest_shaper_read_no_clipping(delta, phi):
+    assert abs(clip_pct(folded_record(delta=delta, phi=phi), CYCLES)) < 0.1
+
+
+@pytest.mark.parametrize("delta", [0.06, -0.06])
+def test_clip_reads_through_delta_errors(delta):
+    record = folded_record(delta=delta, top=0.98, bottom=0.98)
+    assert clip_pct(record, CYCLES) == pytest.approx(2.0, abs=0.1)
+
+
+@pytest.mark.parametrize("corner", sorted(CORNER_ERRORS))
+def test_corner_shape_errors_with_and_without_a_clip(corner):
+    delta, ratio, phi = CORNER_ERRORS[corner]
+    assert abs(clip_pct(folded_record(delta=delta, ratio=ratio, phi=phi), CYCLES)) < 0.1
+    record = folded_record(delta=delta, ratio=ratio, phi=phi, top=0.98, bottom=0.98)
+    assert clip_pct(record, CYCLES) == pytest.approx(2.0, abs=0.1)
+
+
+@pytest.mark.parametrize("corner", ["slow_cold", "fast_hot"])
+@pytest.mark.parametrize("cut", [1.0, 0.98])
+def test_settling_lag_counts_only_at_the_crest(corner, cut):
+    # Each sample keeps 30% of the step from the state before, about a third of a sample
+    # of lag. The fit must shed it, so only the crest sample's own residue reads.
+    delta, ratio, phi = CORNER_ERRORS[corner]
+    law = folded_record(delta=delta, ratio=ratio, phi=phi, shift=0)
+    record = folded_record(delta=delta, ratio=ratio, phi=phi, top=cut, bottom=cut, shift=0)
+    lagging = record - 0.3 * (record - np.roll(record, 1))
+    crests = np.arange(16, N, 32)
+    expected = 100 * np.max((law[crests] - lagging[crests]) / (law[crests] - 0.6))
+    if cut == 1.0:
+        assert expected > 0.1
+    assert clip_pct(lagging, CYCLES) == pytest.approx(expected, abs=0.05)
 
 
 @pytest.mark.parametrize("step", [0.0175, 0.0, -0.0175])
@@ -57,6 +109,21 @@ def test_clipping_takes_the_worse_polarity(top, bottom, sign):
 def test_clipping_at_any_start_state(shift):
     record = folded_record(step=-0.0175, top=0.98, shift=shift)
     assert clip_pct(record, CYCLES) == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("steps", [128, 256, 1024])
+def test_clipping_at_other_states_per_period(steps):
+    delta, ratio, phi = CORNER_ERRORS["fast_hot"]
+    assert abs(clip_pct(folded_record(delta=delta, ratio=ratio, phi=phi, steps=steps, shift=5), CYCLES)) < 0.1
+    record = folded_record(delta=delta, ratio=ratio, phi=phi, steps=steps, shift=5, top=0.98, bottom=0.98)
+    assert clip_pct(record, CYCLES) == pytest.approx(2.0, abs=0.1)
+
+
+@pytest.mark.parametrize("steps", [32, 96])
+def test_clipping_fails_where_the_fold_gives_too_few_codes_or_no_period(steps):
+    # 32 states leave two codes a side for the quadratic, and 96 do not divide the accumulator
+    with pytest.raises(MeasurementError):
+        clip_pct(folded_record(steps=steps, shift=0), CYCLES)
 
 
 def test_clipping_fails_off_the_fold_states():

@@ -25,7 +25,9 @@ def synthetic_table(gain_cos=1.0, cos_sign=1.0, ref_tau=0.3e-6, tri_tau=3e-9, sw
     # the sine's crests come from the cosine shaper wherever the logic sets sel
     octant = (count % 64) // 8
     sel = ((octant >> 1) ^ octant) & 1 == 1
-    sin_out = np.where(sel, crest_gain * np.clip(sin_out, -crest_cut, crest_cut), sin_out)
+    # crest_cut is a fraction of the crest's own height, c(0.5 / 256)
+    level = crest_cut * shaper.cosine_segment(0.5 / 256)
+    sin_out = np.where(sel, crest_gain * np.clip(sin_out, -level, level), sin_out)
     if swap:
         sin_out, cos_out = cos_out, sin_out
     envelope = np.where(time > ENABLE, 1 - np.exp(-(time - ENABLE) / wake_tau), 0.0)

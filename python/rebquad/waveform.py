@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from rebquad.model import decode, sequence
 from rebquad.spectrum import MeasurementError, analyse, checked_record
 
 
@@ -18,7 +19,7 @@ def _checked_trace(time, value):
 
 
 OCTANTS = 8
-AWAY_FROM_CREST = np.radians(25.0)
+AWAY_FROM_CREST = np.radians(15.0)
 
 
 def phase_states(samples, cycles):
@@ -33,8 +34,10 @@ def phase_states(samples, cycles):
         raise MeasurementError("a period must hold a whole multiple of 8 samples")
     # x[n] = A cos(2 pi n / steps + phase) = A sin(2 pi (n + shift) / steps)
     shift = (np.radians(analyse(record, cycles).phase_deg) + np.pi / 2) * steps / (2 * np.pi)
+    # half an LSB of the fold puts the fundamental steps / 2048 samples ahead of the states
+    shift -= steps / 2048
     whole = int(np.round(shift))
-    # The outputs settle with a lag (0.15 sample in the whole bench at slow_cold), so up
+    # The outputs settle with a lag (0.19 sample in the whole bench at slow_cold), so up
     # to 0.4 sample is taken before the states count as unknown.
     if abs(shift - whole) > 0.4:
         raise MeasurementError("samples do not sit on the phase states of the octant fold")
@@ -44,36 +47,48 @@ def phase_states(samples, cycles):
 def clip_pct(samples, cycles):
     """Compression of the sine's crests, worst crest, percent.
 
-    Each crest is compared with a sine fitted to samples of the shaper that draws
-    the crests (octants 1, 2, 5 and 6, where sel = o1 ^ o0 is set), taken 25 deg or
-    more from the crest, so a gain step between the two shapers reads as nothing.
+    Where sel is set (octants 1, 2, 5 and 6) the sine output is the cosine shaper's
+    +-c(x), a quadratic in the folded phase x = (code + 0.5) / 256. That quadratic,
+    with the output's offset, is fitted to the samples 15 deg or more from the
+    crests, and each crest is read against it at the crest's own x. Shape errors of
+    the cosine shaper and a gain step between the shapers therefore read nothing,
+    but the crest sample's own settling residue does.
     """
     record = checked_record(samples, cycles)
     state, steps = phase_states(record, cycles)
-    octant = state // (steps // OCTANTS)
-    crest_shaper = ((octant >> 1) ^ octant) & 1 == 1
-    angle = 2 * np.pi * state / steps
-    from_crest = np.abs(np.mod(angle, np.pi) - np.pi / 2)
+    if (1 << 24) % steps:
+        raise MeasurementError("a period of the fold holds a power of two states")
+    octant, code = sequence((1 << 24) // steps, steps)
+    octant, code = octant[state], code[state]
+    sel, neg_sin, _ = decode(octant)
+    crest_shaper = sel == 1
+    x = (code + 0.5) / 256.0
+    sign = np.where(neg_sin == 1, -1.0, 1.0)
+    crest = (state == steps // 4) | (state == 3 * steps // 4)
+    from_crest = np.abs(np.mod(2 * np.pi * state / steps, np.pi) - np.pi / 2)
 
     # FIT AWAY FROM THE CRESTS
-    # The first sample after a swap (octants 1 and 5 start with one) still carries the
-    # swap's step, so it is left out and the fitted samples lie evenly about each crest.
-    entered = crest_shaper & (state % (steps // OCTANTS) == 0) & (from_crest > np.pi / 8)
+    # Samples are chosen by their distance in states from the crest, not by x, so both
+    # sides of a crest enter in pairs and the settling lag, of opposite sign on the two
+    # sides, cancels to first order. A 2% clip reaches about 13 deg from the crest, and
+    # further out the extrapolation grows steeply, with a worst-case gain on the fitted
+    # samples of 13 from 15 deg and 69 from 25 deg at 64 states a period.
+    entered = crest_shaper & ((octant & 1) == 1) & (state % (steps // OCTANTS) == 0)
     away = crest_shaper & ~entered & (from_crest >= AWAY_FROM_CREST - 1e-9)
-    top = np.sin(angle) > 0
-    if np.count_nonzero(away & top) < 3 or np.count_nonzero(away & ~top) < 3:
-        raise MeasurementError("too few samples of the crest shaper away from the crests")
-    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
-    (a, b, offset), *_ = np.linalg.lstsq(basis[away], record[away], rcond=None)
-    if np.hypot(a, b) <= 0.0:
-        raise MeasurementError("record is flat")
+    for half in (1.0, -1.0):
+        for side in (0, 1):
+            codes = np.unique(code[away & (sign == half) & ((octant & 1) == side)])
+            if codes.size < 3:
+                raise MeasurementError("too few codes of the crest shaper away from the crests")
+    basis = np.column_stack([np.ones_like(x), sign, sign * x, sign * x * x])
+    fit, *_ = np.linalg.lstsq(basis[away], record[away], rcond=None)
+    offset = fit[0]
 
-    # EACH CREST AGAINST THE FIT
-    crest = from_crest < 1e-9
-    expected = basis[crest] @ np.array([a, b, offset]) - offset
-    measured = record[crest] - offset
-    if np.any(expected * np.sign(np.sin(angle[crest])) <= 0.0):
-        raise MeasurementError("fitted sine has no crest where the fold puts it")
+    # EACH CREST AGAINST THE LAW
+    expected = (basis[crest] @ fit - offset) * sign[crest]
+    measured = (record[crest] - offset) * sign[crest]
+    if np.any(expected <= 0.0):
+        raise MeasurementError("fitted law has no crest where the fold puts it")
     return float(100.0 * np.max(1.0 - measured / expected))
 
 
