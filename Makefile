@@ -60,11 +60,18 @@ sweep: logic extract
 # The whole bench over fixed-seed mismatch samples at the two extreme corners, one
 # corner after the other on all cores, then doc/yield.md from their figures. A sample under
 # a row's limit is what the run is for, so signoff's status does not stop it, and the report
-# fails instead on any sample whose figures are missing.
+# fails instead on any sample whose figures are missing. The commit and the state of the tracked
+# files are taken before the runs start, because the tree can change during the hour they take.
 YIELD_CORNERS ?= slow_cold fast_hot
 YIELD_SAMPLES ?= 30
 YIELD_JOBS    ?= 8
+YIELD_RECORD  := $(BUILD)/yield/commit.txt
 yield: logic extract
+	rm -f $(YIELD_RECORD)
+	mkdir -p $(BUILD)/yield
+	commit=$$(git rev-parse --short HEAD) && changes=$$(git status --porcelain --untracked-files=no) && \
+	    printf 'commit = %s\ndirty = %s\n' "$$commit" "$$(if [ -n "$$changes" ]; then echo yes; else echo no; fi)" \
+	    > $(YIELD_RECORD)
 	for corner in $(YIELD_CORNERS); do \
 	    rm -rf $(BUILD)/yield/$$corner; \
 	    signoff sim $(CONFIG) whole --corner $$corner --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) \
@@ -73,7 +80,7 @@ yield: logic extract
 	$(MAKE) yield_report
 
 yield_report:
-	$(PYTHON) benches/yield_report.py --samples $(YIELD_SAMPLES) --commit $$(git rev-parse --short HEAD) \
+	$(PYTHON) benches/yield_report.py --samples $(YIELD_SAMPLES) --record $(YIELD_RECORD) \
 	    --command "make yield YIELD_SAMPLES=$(YIELD_SAMPLES) YIELD_CORNERS='$(YIELD_CORNERS)'" \
 	    --output doc/yield.md $(foreach corner,$(YIELD_CORNERS),$(corner)=$(BUILD)/yield/$(corner))
 

@@ -12,7 +12,7 @@ def main():
     parser = argparse.ArgumentParser(description="doc/yield.md from whole-bench mismatch runs")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--command", required=True, help="the command that made the runs")
-    parser.add_argument("--commit", required=True)
+    parser.add_argument("--record", required=True, help="commit and dirty flag written when the runs started")
     parser.add_argument("--output", required=True)
     parser.add_argument("runs", nargs="+", metavar="CORNER=FOLDER")
     arguments = parser.parse_args()
@@ -24,7 +24,7 @@ def main():
             parser.error(f"'{run}' is not CORNER=FOLDER")
         folders.append((corner, folder))
     try:
-        write(folders, arguments.samples, arguments.command, arguments.commit, arguments.output)
+        write(folders, arguments.samples, arguments.command, arguments.record, arguments.output)
     except MeasurementError as error:
         print(f"yield_report: {error}", file=sys.stderr)
         return 1
