@@ -1,8 +1,8 @@
 feedback loop gains of the IP, each loop opened in turn
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-* The follower subcircuit comes from the cosine cell's schematic, also where the cell
-* itself is simulated from its layout, whose flat netlist has no such subcircuit.
+* The cosine cell's core comes from its schematic, also where the cell itself is simulated
+* from its layout, whose flat netlist has no such subcircuit.
 .include $ROOT/spice/rebquad_cosine.spice
 * So do the reference's loop subcircuit and the sine cell's core.
 .include $ROOT/spice/rebquad_reference.spice
@@ -49,7 +49,7 @@ vinject_r inject_r 0 dc 0 ac 1
 * the 12/12 mirror gate lost from ng at the break, about 2/3 of its 1.2 pF of oxide
 xload_r ng_reference 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xdac avdd 0 en d0 d1 d2 d3 d4 d5 d6 ib_dac tri ref_s ref_c rebquad_dac
-xsine avdd 0 en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 rebquad_sine
+xsine avdd 0 en ib_core tri ref_s s_p s_n c_p c_n i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 rebquad_sine
 
 * BANK DIODE LOOP OPEN
 * A second sine cell, rebuilt from its schematic core and biased from a reference of its
@@ -57,7 +57,7 @@ xsine avdd 0 en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 rebquad_sine
 * it at DC and a capacitor injects the test signal there. Its outputs sink into avss, which
 * keeps every bank cascode saturated, and its pair sits balanced on ref_s.
 xreference_bank avdd 0 en avdd ib_core_bank rebquad_reference
-xsine_bank avdd 0 en ib_core_bank ref_s ref_s 0 0 0 0 0 0 bank_g diode_gate rebquad_sine_core
+xsine_bank avdd 0 en ib_core_bank ref_s ref_s 0 0 0 0 0 0 0 0 0 bank_g diode_gate rebquad_sine_core
 lbreak_k bank_g diode_gate 1e9
 cinject_k diode_gate inject_k 1
 vinject_k inject_k 0 dc 0 ac 1
@@ -65,23 +65,27 @@ vinject_k inject_k 0 dc 0 ac 1
 xload_k bank_g 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * COSINE SHAPER WITH THE FOLLOWER LOOPS OPEN
-* The cosine cell is rebuilt from its own follower subcircuit, with the cell's sink diode,
-* complement mirror and compensation. An inductor closes each loop at DC between the drain
-* and the shunt gate, and a capacitor injects the test signal there.
-xsink_diode i_cos1 i_cos1 0 0 sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
-xfollower_a avdd 0 i_cos2 drain_a gate_a tri ref_c c_n copy i_cos1 rebquad_cosine_follower
-xfollower_b avdd 0 i_cos3 drain_b gate_b ref_c tri c_n copy i_cos1 rebquad_cosine_follower
-xcopy_diode copy copy 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 nf=2
-xcopy_out c_p copy 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 nf=2
+* The cosine cell is rebuilt from its core. An inductor closes each follower loop at DC
+* between the drain and the shunt gate, and a capacitor injects the test signal there.
+xcosine avdd 0 en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_c c_p c_n
++ drain_a gate_a drain_b gate_b drain_a2 gate_a2 drain_b2 gate_b2 rebquad_cosine_core
 lbreak_a drain_a gate_a 1e9
 cinject_a gate_a inject_a 1
 vinject_a inject_a 0 dc 0 ac 1
 lbreak_b drain_b gate_b 1e9
 cinject_b gate_b inject_b 1
 vinject_b inject_b 0 dc 0 ac 1
+lbreak_a2 drain_a2 gate_a2 1e9
+cinject_a2 gate_a2 inject_a2 1
+vinject_a2 inject_a2 0 dc 0 ac 1
+lbreak_b2 drain_b2 gate_b2 1e9
+cinject_b2 gate_b2 inject_b2 1
+vinject_b2 inject_b2 0 dc 0 ac 1
 * the shunt gate lost from each drain at the break
 xload_a drain_a 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xload_b drain_b 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xload_a2 drain_a2 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xload_b2 drain_b2 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * LOADS
 * the combiner's 2/0.15 switch in triode and 8.3 kohm load on every output
@@ -96,7 +100,7 @@ xrl_cn ld_cn 0 0 sky130_fd_pr__res_high_po w=4 l=100.9
 
 .control
 set num_threads=1
-save drain_a gate_a drain_b gate_b ng_reference mirror_gate bank_g diode_gate
+save drain_a gate_a drain_b gate_b drain_a2 gate_a2 drain_b2 gate_b2 ng_reference mirror_gate bank_g diode_gate
 let worst = 180
 
 * LOOP GAIN AT BOTH ENDS OF THE TRIANGLE
@@ -109,49 +113,35 @@ alter lbreak_k = 1e-15
 alter cinject_k = 1e-21
 foreach code 0 127
   alter vcode dc = $code
-  alter lbreak_a = 1e9
-  alter cinject_a = 1
-  alter lbreak_b = 1e-15
-  alter cinject_b = 1e-21
-  ac dec 40 1k 3g
-  let gain = -v(drain_a)/v(gate_a)
-  let gain_db = db(gain)
-  let phase = 180/pi*cph(gain)
-  meas ac loop_gain_a_db_code$code find gain_db at=1k
-  meas ac ugf_a_code$code when gain_db=0
-  meas ac phase_ugf_a_code$code find phase at=ugf_a_code$code
-  let margin = 180 + phase_ugf_a_code$code
-  let ugf_mhz = ugf_a_code$code/1e6
-  echo "ugf_a_mhz_code$code = $&ugf_mhz"
-  echo "phase_margin_a_deg_code$code = $&margin"
-  if margin < worst
-    let worst = margin
-  end
-  alter lbreak_b = 1e9
-  alter cinject_b = 1
-  alter lbreak_a = 1e-15
-  alter cinject_a = 1e-21
-  ac dec 40 1k 3g
-  let gain = -v(drain_b)/v(gate_b)
-  let gain_db = db(gain)
-  let phase = 180/pi*cph(gain)
-  meas ac loop_gain_b_db_code$code find gain_db at=1k
-  meas ac ugf_b_code$code when gain_db=0
-  meas ac phase_ugf_b_code$code find phase at=ugf_b_code$code
-  let margin = 180 + phase_ugf_b_code$code
-  let ugf_mhz = ugf_b_code$code/1e6
-  echo "ugf_b_mhz_code$code = $&ugf_mhz"
-  echo "phase_margin_b_deg_code$code = $&margin"
-  if margin < worst
-    let worst = margin
+  foreach loop a b a2 b2
+    foreach other a b a2 b2
+      alter lbreak_$other = 1e-15
+      alter cinject_$other = 1e-21
+    end
+    alter lbreak_$loop = 1e9
+    alter cinject_$loop = 1
+    ac dec 40 1k 3g
+    let gain = -v(drain_$loop)/v(gate_$loop)
+    let gain_db = db(gain)
+    let phase = 180/pi*cph(gain)
+    meas ac loop_gain_{$loop}_db_code$code find gain_db at=1k
+    meas ac ugf_{$loop}_code$code when gain_db=0
+    meas ac phase_ugf_{$loop}_code$code find phase at=ugf_{$loop}_code$code
+    let margin = 180 + phase_ugf_{$loop}_code$code
+    let ugf_mhz = ugf_{$loop}_code$code/1e6
+    echo "ugf_{$loop}_mhz_code$code = $&ugf_mhz"
+    echo "phase_margin_{$loop}_deg_code$code = $&margin"
+    if margin < worst
+      let worst = margin
+    end
   end
 end
 * BANK DIODE LOOP
 * The bank's diode is the same at every code, so it is opened once.
-alter lbreak_a = 1e-15
-alter cinject_a = 1e-21
-alter lbreak_b = 1e-15
-alter cinject_b = 1e-21
+foreach other a b a2 b2
+  alter lbreak_$other = 1e-15
+  alter cinject_$other = 1e-21
+end
 alter lbreak_k = 1e9
 alter cinject_k = 1
 ac dec 40 1k 3g

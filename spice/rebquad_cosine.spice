@@ -1,12 +1,14 @@
-.subckt rebquad_cosine avdd avss en i_cos1 i_cos2 i_cos3 tri ref_c c_p c_n
+.subckt rebquad_cosine avdd avss en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_c c_p c_n
 
 * FOLLOWER LOOPS
 * Each follower loop closes here, at its shunt gate, so that the stability bench can open it.
-xcore avdd avss en i_cos1 i_cos2 i_cos3 tri ref_c c_p c_n drain_a drain_a drain_b drain_b rebquad_cosine_core
+xcore avdd avss en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_c c_p c_n
++ drain_a drain_a drain_b drain_b drain_a2 drain_a2 drain_b2 drain_b2 rebquad_cosine_core
 
 .ends rebquad_cosine
 
-.subckt rebquad_cosine_core avdd avss en i_cos1 i_cos2 i_cos3 tri ref_c c_p c_n drain_a shunt_a drain_b shunt_b
+.subckt rebquad_cosine_core avdd avss en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_c c_p c_n
++ drain_a shunt_a drain_b shunt_b drain_a2 shunt_a2 drain_b2 shunt_b2
 
 * ENABLE
 * minimum inverter, it drives only clamp gates
@@ -14,7 +16,7 @@ xinvp en_b en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.
 xinvn en_b en avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 nf=1
 
 * REPLICA SINK DIODE
-* same device as the two follower sinks
+* same device as the follower sinks
 xsink_diode i_cos1 i_cos1 avss avss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
 
 * FOLLOWERS
@@ -24,21 +26,38 @@ xsink_diode i_cos1 i_cos1 avss avss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=
 xfollower_a avdd avss i_cos2 drain_a shunt_a tri ref_c c_n copy i_cos1 rebquad_cosine_follower
 xfollower_b avdd avss i_cos3 drain_b shunt_b ref_c tri c_n copy i_cos1 rebquad_cosine_follower
 
-* COMPLEMENT MIRROR
-* c_p receives the bank constant less a copy of both square currents, so c_p + c_n stays
-* constant while c_p - c_n carries twice the square term.
+* DENSE FOLLOWERS
+* A2 and B2 repeat A and B at a quarter of the width and about the same I_r, so they run at
+* twice the overdrive. Their squares enter with the opposite sign, into c_p with the copies
+* taken out of c_n, which leaves 3/4 of the square term and weighs the law's curvature near
+* 2/3 of V_r, where the sine pair's slope tracks it over the corners.
+xfollower_a2 avdd avss i_cos4 drain_a2 shunt_a2 tri ref_c c_p copy2 i_cos1 rebquad_cosine_follower_dense
+xfollower_b2 avdd avss i_cos5 drain_b2 shunt_b2 ref_c tri c_p copy2 i_cos1 rebquad_cosine_follower_dense
+
+* COMPLEMENT MIRRORS
+* c_p receives the bank constant less a copy of the main squares plus the dense squares, and
+* c_n the bank constant plus the main squares less a copy of the dense squares. The sum stays
+* constant, the V_r^2 terms cancel, and c_p - c_n carries 3/2 of the main square term.
 * 20/2 settles the copy within a few ns; a 40/4 pair left 1.4% of the step at 31 ns
 xcopy_diode copy copy avss avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 nf=2
 xcopy_out c_p copy avss avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 nf=2
+* matched to the main mirror; c_n keeps it saturated through its 20-unit constant
+xcopy2_diode copy2 copy2 avss avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 nf=2
+xcopy2_out c_n copy2 avss avss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 nf=2
 
 * POWER-DOWN CLAMPS
 * minimum devices, they carry no current once the lines are at their rails
 xclamp_sink i_cos1 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xclamp_da drain_a en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xclamp_db drain_b en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
+xclamp_da2 drain_a2 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
+xclamp_db2 drain_b2 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xclamp_sa i_cos2 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xclamp_sb i_cos3 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
+xclamp_sa2 i_cos4 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
+xclamp_sb2 i_cos5 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 xclamp_copy copy en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
+xclamp_copy2 copy2 en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16 nf=1
 
 .ends rebquad_cosine_core
 
@@ -46,19 +65,34 @@ xclamp_copy copy en_b avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * The shunt gate has its own port only so that the stability bench can open the loop there.
 .subckt rebquad_cosine_follower avdd avss source drain shunt_gate gate_replica gate_square out copy sink_gate
 
-* W/L 1.29 sets k for delta = 1.06 against the reference's square law, centred between
-* slow_cold and fast_hot, where the curvature moves by -5% and +4%
-xreplica drain gate_replica source source sky130_fd_pr__pfet_01v8_lvt w=5.14 l=4 ad=1.49 as=1.49 pd=10.86 ps=10.86 nf=1
+* W/L 1.77 sets 3/2 k against the reference's square law for delta = 1.06, centred between
+* slow_cold and fast_hot
+xreplica drain gate_replica source source sky130_fd_pr__pfet_01v8_lvt w=7.06 l=4 ad=2.05 as=2.05 pd=14.7 ps=14.7 nf=1
 * square device and its copy, matched to xreplica in one n-well
-xsquare out gate_square source source sky130_fd_pr__pfet_01v8_lvt w=5.14 l=4 ad=1.49 as=1.49 pd=10.86 ps=10.86 nf=1
-xcopy copy gate_square source source sky130_fd_pr__pfet_01v8_lvt w=5.14 l=4 ad=1.49 as=1.49 pd=10.86 ps=10.86 nf=1
+xsquare out gate_square source source sky130_fd_pr__pfet_01v8_lvt w=7.06 l=4 ad=2.05 as=2.05 pd=14.7 ps=14.7 nf=1
+xcopy copy gate_square source source sky130_fd_pr__pfet_01v8_lvt w=7.06 l=4 ad=2.05 as=2.05 pd=14.7 ps=14.7 nf=1
 * lvt and wide for a low Vgs, which keeps xreplica saturated at fast_hot
 xshunt source shunt_gate avss avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.2 ps=21.2 nf=1
 * matched to the replica sink diode
 xsink drain sink_gate avss avss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
-* Miller capacitor from the drain to the follower source, about 85 fF. A capacitor to avss
+* Miller capacitor from the drain to the follower source, about 130 fF. A capacitor to avss
 * slow enough for 45 degrees left a step residue of 3% at 31 ns, because the source pole of
 * these long squarer devices sits near 30 MHz; across the shunt it splits the poles instead.
-xcomp drain source sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xcomp drain source sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 .ends rebquad_cosine_follower
+
+* DENSE FOLLOWER
+.subckt rebquad_cosine_follower_dense avdd avss source drain shunt_gate gate_replica gate_square out copy sink_gate
+
+* a quarter of the main follower's W/L, so twice its overdrive at the same I_r
+xreplica drain gate_replica source source sky130_fd_pr__pfet_01v8_lvt w=1.765 l=4 ad=0.51 as=0.51 pd=4.11 ps=4.11 nf=1
+xsquare out gate_square source source sky130_fd_pr__pfet_01v8_lvt w=1.765 l=4 ad=0.51 as=0.51 pd=4.11 ps=4.11 nf=1
+xcopy copy gate_square source source sky130_fd_pr__pfet_01v8_lvt w=1.765 l=4 ad=0.51 as=0.51 pd=4.11 ps=4.11 nf=1
+xshunt source shunt_gate avss avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.2 ps=21.2 nf=1
+* 5% wider than the main sinks. The dense pair's I_r then exceeds the main pair's by 5%, whose
+* four replica currents add about 3% to gamma I0 and centre alpha/gamma between the corners.
+xsink drain sink_gate avss avss sky130_fd_pr__nfet_01v8 w=25.2 l=6 ad=7.31 as=7.31 pd=50.98 ps=50.98 nf=1
+xcomp drain source sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+
+.ends rebquad_cosine_follower_dense
