@@ -107,10 +107,13 @@ xgp nb boostb ng avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2
 xgc nb boostb avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
 xbip boostb boost avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
 xbin boostb boost avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=2 ps=2
-* Only ib_dac is boosted, and only to about three times its current. A boost drives the
-* receiving diode to the level of the boosted current, so a stronger or longer one leaves the
-* line far past its final level when it ends. ib_core wakes fast enough without one.
+* Each line is boosted to only about three times its current. A boost drives the receiving
+* diode to the level of the boosted current, so a stronger or longer one leaves the line far
+* past its final level when it ends.
 * 6/2 gives about three times the 12/12 sink, and its short L keeps nb light
 xbd ib_dac nb avss avss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ib_core carries the bias bank's cascode and mirror gates, whose slew at slow_cold held the
+* cosine followers' wake, and with it their kick on ref_c, past 3 us
+xbc ib_core nb avss avss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends rebquad_reference_loop

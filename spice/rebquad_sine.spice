@@ -43,12 +43,13 @@ xsp sp_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=57 l=4 ad=16.53 as=
 xsp_casc s_p ib_core sp_d avdd sky130_fd_pr__pfet_01v8_lvt w=76 l=1 ad=22.04 as=22.04 pd=87.60 ps=87.60 nf=19
 xsn sn_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=57 l=4 ad=16.53 as=16.53 pd=68.60 ps=68.60 nf=19
 xsn_casc s_n ib_core sn_d avdd sky130_fd_pr__pfet_01v8_lvt w=76 l=1 ad=22.04 as=22.04 pd=87.60 ps=87.60 nf=19
-* 68 units into c_p and 20 into c_n. Their difference is gamma I0, and c_n's 20 units keep
-* the dense copy mirror saturated below c_n at code 0.
-xcp cp_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=204 l=4 ad=59.16 as=59.16 pd=244.02 ps=244.02 nf=68
-xcp_casc c_p ib_core cp_d avdd sky130_fd_pr__pfet_01v8_lvt w=272 l=1 ad=78.88 as=78.88 pd=312.02 ps=312.02 nf=68
-xcn cn_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.40 as=17.40 pd=72.18 ps=72.18 nf=20
-xcn_casc c_n ib_core cn_d avdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.20 as=23.20 pd=92.18 ps=92.18 nf=20
+* 67 units into c_p and 19 into c_n. Their difference is gamma I0, and c_n's 19 units keep the
+* dense copy mirror saturated below c_n at code 0. The complement mirrors run about 1.5 uA
+* short at the output levels, so the constants sum to two units less than the sine side.
+xcp cp_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=201 l=4 ad=58.29 as=58.29 pd=240.44 ps=240.44 nf=67
+xcp_casc c_p ib_core cp_d avdd sky130_fd_pr__pfet_01v8_lvt w=268 l=1 ad=77.72 as=77.72 pd=307.44 ps=307.44 nf=67
+xcn cn_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=57 l=4 ad=16.53 as=16.53 pd=68.60 ps=68.60 nf=19
+xcn_casc c_n ib_core cn_d avdd sky130_fd_pr__pfet_01v8_lvt w=76 l=1 ad=22.04 as=22.04 pd=87.60 ps=87.60 nf=19
 * 7 units, I_r, which keeps square B near 0.1 V of overdrive at code 127 at tt
 xrep rep_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=21 l=4 ad=6.09 as=6.09 pd=25.64 ps=25.64 nf=7
 xrep_casc i_cos1 ib_core rep_d avdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=32.64 ps=32.64 nf=7
