@@ -93,20 +93,59 @@ proc guard_ring {x0 y0 x1 y1} {
 }
 
 # DEVICES
+# channel layer of each model
+set gate_types {
+    sky130_fd_pr__nfet_01v8 nfet sky130_fd_pr__nfet_01v8_lvt nfetlvt
+    sky130_fd_pr__pfet_01v8 pfet sky130_fd_pr__pfet_01v8_lvt pfetlvt
+}
+
 # Places a generator device with its diffusion centred on (x, y). gate is "up" or "down",
 # the side of its gate contact. Returns the centre x of its left and right strips.
 proc device {name model w l x y gate} {
     global sd_offset
     if {$gate eq "up"} {set top 1; set bottom 0} else {set top 0; set bottom 1}
-    set cell [magic::gencell_makecell sky130::$model w $w l $l nf 1 guard 0 \
+    if {[string match *nfet* $model]} {set diff ndiff} else {set diff pdiff}
+
+    # The generator grows the diffusion by w/2 to each side on the 5 nm grid, so a width
+    # that is an odd multiple of 5 nm would come out 5 nm wide. Such a device is drawn 5 nm
+    # narrower, and the last 5 nm of channel and poly end are painted on the side away from
+    # the gate contact, which has no room to spare from the diffusion.
+    set odd [expr {round($w * 200) % 2}]
+    set drawn [expr {$odd ? round($w * 200 - 1) / 200.0 : $w}]
+    set cell [magic::gencell_makecell sky130::$model w $drawn l $l nf 1 guard 0 \
         topc $top botc $bottom]
     load $cell
     select clear
     select top cell
-    if {[string match *nfet* $model]} {select area ndiff} else {select area pdiff}
+    select area $diff
     set area [select bbox]
-    set centre [expr {([lindex $area 1] + [lindex $area 3]) / 2}]
     select clear
+    if {$odd && ![info exists ::widened($cell)]} {
+        select top cell
+        select area poly
+        lassign [select bbox] - poly_y0 - poly_y1
+        select clear
+        lassign $area x0 y0 x1 y1
+        set gate_x0 [expr {($x0 + $x1) / 2 - round($l * 100)}]
+        set gate_x1 [expr {($x0 + $x1) / 2 + round($l * 100)}]
+        if {$top} {
+            set strip [list [expr {$y0 - 1}] $y0]
+            set poly_end [list [expr {$poly_y0 - 1}] $poly_y0]
+        } else {
+            set strip [list $y1 [expr {$y1 + 1}]]
+            set poly_end [list $poly_y1 [expr {$poly_y1 + 1}]]
+        }
+        foreach {left right layer} [list $x0 $gate_x0 $diff $gate_x0 $gate_x1 \
+                [dict get $::gate_types $model] $gate_x1 $x1 $diff] {
+            box values $left [lindex $strip 0] $right [lindex $strip 1]
+            paint $layer
+        }
+        box values $gate_x0 [lindex $poly_end 0] $gate_x1 [lindex $poly_end 1]
+        paint poly
+        set ::widened($cell) 1
+        set area [list $x0 [expr {min($y0, [lindex $strip 0])}] $x1 [expr {max($y1, [lindex $strip 1])}]]
+    }
+    set centre [expr {([lindex $area 1] + [lindex $area 3]) / 2}]
     load $::current_top
     box values 0 0 0 0
     getcell $cell child 0 [magic::i2u $centre]um parent ${x}um ${y}um
@@ -161,21 +200,29 @@ proc note_track {net y x} {
     set tracks($net,$y) [list [expr {min($x0,$x)}] [expr {max($x1,$x)}]]
 }
 
-# devices: list of {name model w l gate left right}, placed left to right from x = 0
-proc row {y devices gate_nets sd_nets tap_kind tap_net} {
-    global row_gap rails
+# devices: list of {name model w l gate left right}, placed left to right from x = 0.
+# With columns set, a tap column joining both rails stands before, between and after the
+# devices, for diffusion too tall to reach a rail within 15 um.
+set column_gap 1.3
+
+proc row {y devices gate_nets sd_nets tap_kind tap_net {columns 0}} {
+    global row_gap column_gap rails
     set n_sd [llength $sd_nets]
     set y_bottom [expr {$y + 1.0 + 0.7*max($n_sd-1, 0) + ($n_sd > 0 ? 0.8 : 0.0)}]
-    set devices [lmap device $devices {lset device 2 [expr {round([lindex $device 2] * 100) / 100.0}]}]
+    set devices [lmap device $devices {lset device 2 [expr {round([lindex $device 2] * 200) / 200.0}]}]
     set w_max 0
     foreach device $devices {set w_max [expr {max($w_max, [lindex $device 2])}]}
     set y_gate0 [expr {$y_bottom + $w_max + 0.8}]
+    set top [expr {$y_gate0 + 0.7*max([llength $gate_nets]-1, 0) + 1.0}]
 
-    set cursor 0.0
+    set gap [expr {$columns ? $column_gap : $row_gap}]
+    set cursor [expr {$columns ? $gap : 0.0}]
+    set column_xs {}
     foreach device $devices {
         lassign $device name model w l gate left right
+        lappend column_xs [expr {$cursor - $gap/2.0}]
         set x [expr {$cursor + $l/2.0 + 0.29}]
-        set cursor [expr {$cursor + $l + 0.58 + $row_gap}]
+        set cursor [expr {$cursor + $l + 0.58 + $gap}]
         set strips [device $name $model $w $l $x [expr {$y_bottom + $w/2.0}] up]
 
         set y_track [expr {$y_gate0 + 0.7*[track_index $gate_nets $gate]}]
@@ -194,15 +241,22 @@ proc row {y devices gate_nets sd_nets tap_kind tap_net} {
             }
         }
     }
-
-    set top [expr {$y_gate0 + 0.7*max([llength $gate_nets]-1, 0) + 0.2}]
-    tap_rail $tap_kind 0.0 [expr {$cursor - $row_gap}] $y
-    lappend rails($tap_net) $y
+    if {$columns} {
+        lappend column_xs [expr {$cursor - $gap/2.0}]
+        foreach x $column_xs {
+            tap_column $tap_kind $x $y_bottom [expr {$y_bottom + $w_max}]
+            rect m1 [expr {$x-0.25}] $y [expr {$x+0.25}] $top
+        }
+        set end [expr {$cursor - $gap/2.0}]
+    } else {
+        set end [expr {$cursor - $row_gap}]
+    }
 
     # a second tap above the gate tracks keeps tall diffusion within 15 um of a tap
-    set top [expr {$top + 0.8}]
-    tap_rail $tap_kind 0.0 [expr {$cursor - $row_gap}] $top
-    lappend rails($tap_net) $top
+    foreach y_rail [list $y $top] {
+        tap_rail $tap_kind 0.0 $end $y_rail
+        lappend rails($tap_net) $y_rail
+    }
     if {$tap_kind eq "n"} {
         rect nwell -0.6 [expr {$y - 0.6}] [expr {$cursor + 0.2}] [expr {$top + 0.6}]
     }
@@ -282,18 +336,29 @@ proc centroid_pattern {counts rows cols} {
     if {$slots % 2} {
         if {[llength $odd]} {set centre [lindex $odd 0]; set odd [lrange $odd 1 end]}
     }
-    # groups left with one unit share the pairs nearest the centre
+    # groups left with one unit share the pairs of slots nearest the centre
     if {[llength $odd] % 2} {lappend odd dummy}
     set reserved [expr {[llength $odd] / 2}]
-    set free [expr {$half - $reserved}]
+    set distances {}
+    for {set k 0} {$k < $half} {incr k} {
+        set dr [expr {$k / $cols - ($rows - 1) / 2.0}]
+        set dc [expr {$k % $cols - ($cols - 1) / 2.0}]
+        lappend distances [list $k [expr {$dr*$dr + $dc*$dc}]]
+    }
+    set nearest [lmap item [lrange [lsort -real -index 1 $distances] 0 [expr {$reserved - 1}]] \
+        {lindex $item 0}]
+    set order {}
+    for {set k 0} {$k < $half} {incr k} {
+        if {$k ni $nearest} {lappend order $k}
+    }
     set used 0
     dict for {group n} $pairs {incr used $n}
-    set spare [expr {$free - $used}]
+    set spare [expr {[llength $order] - $used}]
 
     # spare pairs take the corners, the groups are spread evenly over the rest
     set pattern [lrepeat $slots dummy]
     dict for {group n} $pairs {dict set placed $group 0}
-    set free [expr {$free - $spare}]
+    set free [expr {[llength $order] - $spare}]
     for {set i 0} {$i < $free} {incr i} {
         set best ""
         set best_lag -1e9
@@ -302,14 +367,13 @@ proc centroid_pattern {counts rows cols} {
             if {$n > [dict get $placed $group] && $lag > $best_lag} {set best $group; set best_lag $lag}
         }
         dict incr placed $best
-        lset pattern [expr {$spare + $i}] $best
-        lset pattern [expr {$slots - 1 - $spare - $i}] $best
+        set k [lindex $order [expr {$spare + $i}]]
+        lset pattern $k $best
+        lset pattern [expr {$slots - 1 - $k}] $best
     }
-    set i [expr {$spare + $free}]
-    foreach {first second} $odd {
-        lset pattern $i $first
-        lset pattern [expr {$slots - 1 - $i}] $second
-        incr i
+    foreach {first second} $odd k $nearest {
+        lset pattern $k $first
+        lset pattern [expr {$slots - 1 - $k}] $second
     }
     if {$slots % 2} {lset pattern $half $centre}
     set result {}
@@ -653,9 +717,30 @@ proc bank_array {y prefix groups gate source w l cols arrangement} {
 
 # SINE SHAPER
 
+# bias bank: group, mirror drain, cascode drain, units
+set bank_groups {
+    sp      sp_d    s_p     19
+    sn      sn_d    s_n     19
+    tail    tail_d  common  50
+    cp      cp_d    c_p     68
+    cn      cn_d    c_n     20
+    diode   bank_d  bank_g  16
+    rep     rep_d   i_cos1  7
+    feed_a  fa_d    i_cos2  67
+    feed_b  fb_d    i_cos3  33
+    feed_a2 fa2_d   i_cos4  47
+    feed_b2 fb2_d   i_cos5  27
+}
+set bank_unit {3 4}       ;# w l of a mirror unit
+set cascode_unit {4 1}
+set bank_columns 32
+set cascode_columns 75
+
 proc sine {} {
-    set ::riser_nets {avdd avss en en_b bank_g bank_rail bank_d tail_d sp_d sn_d cp_d rep_d
-        fa_d fb_d ib_core common c_p i_cos1 i_cos2 i_cos3 tri ref_s s_p s_n}
+    global bank_groups bank_unit cascode_unit bank_columns cascode_columns
+    set ::riser_nets {avdd avss en en_b bank_g bank_rail bank_d tail_d sp_d sn_d cp_d cn_d rep_d
+        fa_d fb_d fa2_d fb2_d ib_core common c_p c_n i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_s
+        s_p s_n}
     new_cell rebquad_sine
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
@@ -679,12 +764,14 @@ proc sine {} {
         [list $supply {en en_b} {en_b bank_g ib_core bank_rail} n avdd]]]
 
     # bias bank
-    set mirror {diode bank_d 16 tail tail_d 50 sp sp_d 9 sn sn_d 9 cp cp_d 68 rep rep_d 5
-        feed_a fa_d 70 feed_b fb_d 40}
-    set cascode {sp s_p sp_d 9 sn s_n sn_d 9 tail common tail_d 50 cp c_p cp_d 68
-        diode bank_g bank_d 16 rep i_cos1 rep_d 5 feed_a i_cos2 fa_d 70 feed_b i_cos3 fb_d 40}
-    set y [bank_array $y xbank $mirror bank_g bank_rail 3 4 31 centroid]
-    set y [bank_array $y xcasc $cascode ib_core "" 4 1 68 grouped]
+    set mirror {}
+    set cascode {}
+    foreach {group mirror_drain cascode_drain count} $bank_groups {
+        lappend mirror $group $mirror_drain $count
+        lappend cascode $group $cascode_drain $mirror_drain $count
+    }
+    set y [bank_array $y xbank $mirror bank_g bank_rail {*}$bank_unit $bank_columns centroid]
+    set y [bank_array $y xcasc $cascode ib_core "" {*}$cascode_unit $cascode_columns grouped]
 
     # sine pair, common centroid with dummies in its own well
     set pair [unit_devices xpair_ $lvt [expr {47.82/4}] 7.7 {p n n p p n n p} \
@@ -692,25 +779,52 @@ proc sine {} {
     stack_rows $y [list [list $pair {ref_s tri common} {s_p s_n} n common]]
 
     cell_ring
-    finish_routing {avdd avss en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3}
+    finish_routing {avdd avss en ib_core tri ref_s s_p s_n c_p c_n i_cos1 i_cos2 i_cos3 i_cos4
+        i_cos5}
     write_cell rebquad_sine
 }
 
 # COSINE SHAPER
 
-# follower replica, square and copy
-set follower_w 5.14 ;# finger width
+# main followers A and B
+set follower_w 7.06     ;# finger of the replica, square and copy
 set follower_l 4
-set follower_nf 1   ;# fingers of each device, one or even
+set follower_nf 1       ;# fingers a device, one or even
+set sink_w 24           ;# also the replica sink diode
+set miller_side 8
 
-# MIM capacitors in one column. The top plate leaves on metal4 at the centre height, the
-# bottom plate on a metal3 tab under the capacitor and then metal2, both to their risers.
-proc mim_column {y x caps side} {
-    set pitch [expr {$side + 3.0}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
-    set yc [expr {$y + 1.5 + $pitch/2.0}]
+# dense followers A2 and B2
+set dense_w 1.765
+set dense_l 4
+set dense_nf 1
+set dense_sink_w 25.2
+set dense_miller_side 6.5
+
+# shared by all four
+set sink_l 6
+set shunt_w 10
+set shunt_l 0.5
+set mirror_w 10         ;# complement mirror finger
+set mirror_l 2
+set mirror_nf 2         ;# fingers a device, even
+
+# source, drain, replica gate, square gate, square drain, copy drain
+set follower_nets {
+    a  {i_cos2 drain_a  tri   ref_c c_n copy}
+    b  {i_cos3 drain_b  ref_c tri   c_n copy}
+    a2 {i_cos4 drain_a2 tri   ref_c c_p copy2}
+    b2 {i_cos5 drain_b2 ref_c tri   c_p copy2}
+}
+
+# MIM capacitors in one column, each given as name, top, bottom and side. Both plates
+# leave on metal4 to their risers, the top plate at the centre height and the bottom plate
+# from a metal3 tab under the capacitor, so that they can cross the follower islands.
+proc mim_column {y x caps} {
     foreach cap $caps {
-        lassign $cap name top bottom
+        lassign $cap name top bottom side
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+        set y_tab [expr {$y + 0.5}]
+        set yc [expr {$y_tab + 1.2 + $side/2.0}]
         box values 0 0 0 0
         getcell $cell child 0 0 parent ${x}um ${yc}um
         identify $name
@@ -721,44 +835,51 @@ proc mim_column {y x caps side} {
         lappend ::extra_span($top) $yc
 
         set xr [riser_x $bottom]
-        set y_tab [expr {$yc - $side/2.0 - 1.2}]
-        rect m3 [expr {$x - 0.5}] [expr {$y_tab - 0.2}] [expr {$x + 0.5}] [expr {$yc - $side/2.0}]
-        via2 $x $y_tab
-        track $y_tab $xr $x
-        via2 $xr $y_tab
+        rect m3 [expr {$x - 0.5}] [expr {$y_tab - 0.3}] [expr {$x + 0.5}] [expr {$yc - $side/2.0}]
+        via3 $x $y_tab
+        rect m4 [expr {$xr - 0.3}] [expr {$y_tab - 0.3}] $x [expr {$y_tab + 0.3}]
+        via3 $xr $y_tab
         lappend ::extra_span($bottom) $y_tab
-        set yc [expr {$yc + $pitch}]
+        set y [expr {$yc + $side/2.0 + 1.5}]
     }
-    return [expr {$yc - $pitch/2.0 + 1.0}]
+    return $y
 }
 
-# Follower islands, A B B A once for every two fingers, each a well on its own follower's
-# source with one finger of the replica, square and copy between dummies. The upper half
-# takes the mirrored order c s r, so all six devices of A and B share the stack's centre.
-# With one finger a device the stack is A under B, the two squares one above the other
-# and the replicas and copies crossed.
-# A substrate ring on avss runs around every island. Its left side is on li alone because
-# the rails' metal1 straps to the risers cross it.
-proc follower_islands {y w l nf} {
-    global rails
+# islands of one follower pair, A B B A once for every two fingers
+proc island_sequence {first second nf} {
     if {$nf < 1 || ($nf > 1 && $nf % 2)} {error "follower fingers must be one or even, not $nf"}
-    set kinds {
-        a {r {tri drain_a i_cos2} s {ref_c c_n i_cos2} c {ref_c copy i_cos2}}
-        b {r {ref_c drain_b i_cos3} s {tri c_n i_cos3} c {tri copy i_cos3}}
-    }
-    set drains {a drain_a b drain_b}
-    set sources {a i_cos2 b i_cos3}
-    set islands [expr {$nf == 1 ? {a b} : [concat {*}[lrepeat [expr {$nf / 2}] {a b b a}]]}]
+    if {$nf == 1} {return [list $first $second]}
+    return [concat {*}[lrepeat [expr {$nf / 2}] [list $first $second $second $first]]]
+}
+
+# Follower islands, each an n-well on its own follower's source with one finger of the
+# replica, square and copy between dummies. The main pair's islands sit in the middle of
+# the stack and the dense pair's split around them, so both pairs share the stack's centre.
+# Islands in the upper half take the mirrored order c s r. With one finger a device the
+# stack is A2 A B B2, the two squares of a pair one above the other and the replicas and
+# copies crossed. A substrate ring on avss runs around every island. Its left side is on li
+# alone because the rails' metal1 straps to the risers cross it.
+proc follower_islands {y} {
+    global rails follower_nets follower_w follower_l follower_nf dense_w dense_l dense_nf
+    set main [island_sequence a b $follower_nf]
+    set dense [island_sequence a2 b2 $dense_nf]
+    set half [expr {[llength $dense] / 2}]
+    set islands [concat [lrange $dense 0 [expr {$half - 1}]] $main [lrange $dense $half end]]
 
     set ring_ys [list [expr {$y - 1.3}]]
+    set width 0.0
     set index 0
     foreach side $islands {
+        lassign [dict get $follower_nets $side] source drain replica square out copy
+        if {$side in {a b}} {set w $follower_w; set l $follower_l} else {set w $dense_w; set l $dense_l}
         set order [expr {$index < [llength $islands] / 2 ? {r s c} : {c s r}}]
-        set source [dict get $sources $side]
+        set kinds [list r [list $replica $drain $source] s [list $square $out $source] \
+            c [list $square $copy $source]]
         set devices [unit_devices xfollower_$side${index}_ sky130_fd_pr__pfet_01v8_lvt $w $l \
-            $order [dict get $kinds $side] [list $source $source $source]]
-        lassign [row $y $devices [list tri ref_c $source] \
-            [list [dict get $drains $side] c_n copy] n $source] well_top width
+            $order $kinds [list $source $source $source]]
+        lassign [row $y $devices [list tri ref_c $source] [list $drain $out $copy] n $source] \
+            well_top row_width
+        set width [expr {max($width, $row_width)}]
         lappend ring_ys [expr {$well_top + 0.7}]
         set y [expr {$well_top + 2.0}]
         incr index
@@ -772,49 +893,68 @@ proc follower_islands {y w l nf} {
     }
     tap_column p $x0 [lindex $ring_ys 0] [lindex $ring_ys end] 0
     tap_column p $x1 [lindex $ring_ys 0] [lindex $ring_ys end]
-    return $y
+    return [list $y $x1]
 }
 
 proc cosine {} {
-    global follower_w follower_l follower_nf
-    set ::riser_nets {avdd avss en en_b i_cos1 i_cos2 i_cos3 drain_a drain_b copy tri ref_c
-        c_p c_n}
+    global sink_w sink_l dense_sink_w shunt_w shunt_l mirror_w mirror_l mirror_nf \
+        miller_side dense_miller_side
+    set ::riser_nets {avdd avss en en_b i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 drain_a drain_b
+        drain_a2 drain_b2 copy copy2 tri ref_c c_p c_n}
     new_cell rebquad_cosine
     set nfet sky130_fd_pr__nfet_01v8
     set nlvt sky130_fd_pr__nfet_01v8_lvt
     set pfet sky130_fd_pr__pfet_01v8
 
-    # follower sinks in halves around the replica sink diode, copy mirror interleaved
-    set sinks [unit_devices xsink_ $nfet [expr {24/2}] 6 {a b diode diode b a} \
-        {a {i_cos1 drain_a avss} b {i_cos1 drain_b avss} diode {i_cos1 i_cos1 avss}} \
-        {avss avss avss}]
-    set copy [unit_devices xcopy_ $nfet [expr {20/2}] 2 {diode out out diode} \
-        {diode {copy copy avss} out {copy c_p avss}} {avss avss avss}]
+    # sinks, symmetric about the replica sink diode
+    set sinks [list \
+        [list xsink_dummy0 $nfet $sink_w $sink_l avss avss avss] \
+        [list xsink_a2 $nfet $dense_sink_w $sink_l i_cos1 drain_a2 avss] \
+        [list xsink_a $nfet $sink_w $sink_l i_cos1 drain_a avss] \
+        [list xsink_diode $nfet $sink_w $sink_l i_cos1 i_cos1 avss] \
+        [list xsink_b $nfet $sink_w $sink_l i_cos1 drain_b avss] \
+        [list xsink_b2 $nfet $dense_sink_w $sink_l i_cos1 drain_b2 avss] \
+        [list xsink_dummy1 $nfet $sink_w $sink_l avss avss avss]]
 
-    set logic [list \
-        [list xinvn $nfet 0.5 0.15 en en_b avss] \
-        [list xclamp_sink $nfet 1 0.15 en_b i_cos1 avss] \
-        [list xclamp_da $nfet 1 0.15 en_b drain_a avss] \
-        [list xclamp_db $nfet 1 0.15 en_b drain_b avss] \
-        [list xclamp_sa $nfet 1 0.15 en_b i_cos2 avss] \
-        [list xclamp_sb $nfet 1 0.15 en_b i_cos3 avss] \
-        [list xclamp_copy $nfet 1 0.15 en_b copy avss] \
-        [list xshunt_a $nlvt 10 0.5 drain_a i_cos2 avss] \
-        [list xshunt_b $nlvt 10 0.5 drain_b i_cos3 avss]]
+    # both complement mirrors in one row, each diode and output about the row's centre
+    if {$mirror_nf < 2 || $mirror_nf % 2} {error "mirror fingers must be even, not $mirror_nf"}
+    set half {}
+    for {set i 0} {$i < $mirror_nf / 2} {incr i} {lappend half diode out diode2 out2}
+    set mirrors [unit_devices xcopy_ $nfet $mirror_w $mirror_l [concat $half [lreverse $half]] \
+        {diode {copy copy avss} out {copy c_p avss} diode2 {copy2 copy2 avss}
+            out2 {copy2 c_n avss}} {avss avss avss}]
+
+    set shunts [list \
+        [list xshunt_a2 $nlvt $shunt_w $shunt_l drain_a2 i_cos4 avss] \
+        [list xshunt_a $nlvt $shunt_w $shunt_l drain_a i_cos2 avss] \
+        [list xshunt_b $nlvt $shunt_w $shunt_l drain_b i_cos3 avss] \
+        [list xshunt_b2 $nlvt $shunt_w $shunt_l drain_b2 i_cos5 avss]]
+
+    set logic [list [list xinvn $nfet 0.5 0.15 en en_b avss]]
+    foreach {name net} {sink i_cos1 da drain_a db drain_b da2 drain_a2 db2 drain_b2 sa i_cos2
+            sb i_cos3 sa2 i_cos4 sb2 i_cos5 copy copy copy2 copy2} {
+        lappend logic [list xclamp_$name $nfet 1 0.15 en_b $net avss]
+    }
 
     set y [stack_rows 0.0 [list \
-        [list $sinks {i_cos1 avss} {drain_a drain_b i_cos1} p avss] \
-        [list $copy {copy avss} {copy c_p} p avss] \
-        [list $logic {en en_b drain_a drain_b} {en_b i_cos1 drain_a drain_b i_cos2 i_cos3 copy} \
-            p avss] \
+        [list $sinks {i_cos1 avss} {drain_a2 drain_a drain_b drain_b2 i_cos1} p avss 1] \
+        [list $mirrors {copy copy2 avss} {copy c_p copy2 c_n} p avss] \
+        [list $shunts {drain_a2 drain_a drain_b drain_b2} {i_cos4 i_cos2 i_cos3 i_cos5} p avss] \
+        [list $logic {en en_b} {en_b i_cos1 drain_a drain_b drain_a2 drain_b2 i_cos2 i_cos3
+            i_cos4 i_cos5 copy copy2} p avss] \
         [list [list [list xinvp $pfet 1 0.15 en en_b avdd]] {en} {en_b} n avdd]]]
 
     # every finger keeps the schematic's width, because a narrower one shifts Vth and delta
-    set y [follower_islands $y $follower_w $follower_l $follower_nf]
+    lassign [follower_islands $y] y_top x_islands
+    set x [expr {$x_islands + 2.0 + max($miller_side, $dense_miller_side)/2.0}]
+    mim_column $y $x [list \
+        [list xcomp_a2 drain_a2 i_cos4 $dense_miller_side] \
+        [list xcomp_a drain_a i_cos2 $miller_side] \
+        [list xcomp_b drain_b i_cos3 $miller_side] \
+        [list xcomp_b2 drain_b2 i_cos5 $dense_miller_side]]
 
-    mim_column $y 8.0 {{xcomp_a drain_a i_cos2} {xcomp_b drain_b i_cos3}} 6.5
     cell_ring
-    finish_routing {avdd avss en i_cos1 i_cos2 i_cos3 tri ref_c c_p c_n}
+    finish_routing {avdd avss en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_c c_p c_n}
     write_cell rebquad_cosine
 }
 
