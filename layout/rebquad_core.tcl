@@ -722,8 +722,8 @@ set bank_groups {
     sp      sp_d    s_p     19
     sn      sn_d    s_n     19
     tail    tail_d  common  50
-    cp      cp_d    c_p     68
-    cn      cn_d    c_n     20
+    cp      cp_d    c_p     67
+    cn      cn_d    c_n     19
     diode   bank_d  bank_g  16
     rep     rep_d   i_cos1  7
     feed_a  fa_d    i_cos2  67
