@@ -7,18 +7,24 @@ vdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 
 * ENABLE AND CODE
-* Codes 96, 112, 127, 111, 95, then 31, 15, 0, 16, 32, 250 ns each, with 1 ns edges through
-* 100 ohm into kit buffers. These are the steps of fclk/64, octant boundaries included.
+* Codes 96, 112, 127, 111, 95, then 31, 15, 0, 16, 32, then 64, 127, 63, 31, 0, 64, each held
+* tstep from tfirst on, with 1 ns edges through 100 ohm into kit buffers. The first run holds
+* the steps of fclk/64, octant boundaries included. The second holds steps of 32 and 64 codes
+* each way, as tw = 2^19 and 2^20 make them.
+.param tfirst = 300n
+.param tstep = 250n
 venable enable_source 0 {vdd}
 renable enable_source enable_pad 100
 xenable enable_pad 0 0 dvdd dvdd en sky130_fd_sc_hd__buf_4
-vbit0 bit0 0 pwl(0 0 550n 0 551n {vdd} 1800n {vdd} 1801n 0)
-vbit1 bit1 0 pwl(0 0 550n 0 551n {vdd} 1800n {vdd} 1801n 0)
-vbit2 bit2 0 pwl(0 0 550n 0 551n {vdd} 1800n {vdd} 1801n 0)
-vbit3 bit3 0 pwl(0 0 550n 0 551n {vdd} 1800n {vdd} 1801n 0)
-vbit4 bit4 0 pwl(0 0 300n 0 301n {vdd} 800n {vdd} 801n 0 1050n 0 1051n {vdd} 1550n {vdd} 1551n 0 2050n 0 2051n {vdd} 2300n {vdd} 2301n 0)
-vbit5 bit5 0 pwl(0 {vdd} 1050n {vdd} 1051n 0 2300n 0 2301n {vdd})
-vbit6 bit6 0 pwl(0 {vdd} 1300n {vdd} 1301n 0)
+vbit0 bit0 0 pwl(0 0 550n 0 551n {vdd} 1800n {vdd} 1801n 0 2800n 0 2801n {vdd} 3550n {vdd} 3551n 0)
+vbit1 bit1 0 pwl(0 0 550n 0 551n {vdd} 1800n {vdd} 1801n 0 2800n 0 2801n {vdd} 3550n {vdd} 3551n 0)
+vbit2 bit2 0 pwl(0 0 550n 0 551n {vdd} 1800n {vdd} 1801n 0 2800n 0 2801n {vdd} 3550n {vdd} 3551n 0)
+vbit3 bit3 0 pwl(0 0 550n 0 551n {vdd} 1800n {vdd} 1801n 0 2800n 0 2801n {vdd} 3550n {vdd} 3551n 0)
+vbit4 bit4 0 pwl(0 0 300n 0 301n {vdd} 800n {vdd} 801n 0 1050n 0 1051n {vdd} 1550n {vdd} 1551n 0 2050n 0
++ 2051n {vdd} 2300n {vdd} 2301n 0 2800n 0 2801n {vdd} 3550n {vdd} 3551n 0)
+vbit5 bit5 0 pwl(0 {vdd} 1050n {vdd} 1051n 0 2300n 0 2301n {vdd} 2550n {vdd} 2551n 0 2800n 0 2801n {vdd}
++ 3300n {vdd} 3301n 0)
+vbit6 bit6 0 pwl(0 {vdd} 1300n {vdd} 1301n 0 2550n 0 2551n {vdd} 3050n {vdd} 3051n 0 3800n 0 3801n {vdd})
 rbit0 bit0 pad0 100
 rbit1 bit1 pad1 100
 rbit2 bit2 pad2 100
@@ -61,127 +67,55 @@ xrl_cn ld_cn 0 0 sky130_fd_pr__res_high_po w=4 l=100.9
 
 .control
 set num_threads=1
-save tri ref_s vm_sp#branch vm_sn#branch vm_cp#branch vm_cn#branch
-tran 0.1n 2550n 0 0.1n
-let sine = i(vm_sp) - i(vm_sn)
-let cos = i(vm_cp) - i(vm_cn)
 
-* RESIDUE AT MID-INTERVAL
-* each step's output 31.25 ns after the code edge, against its value 245 ns after it, over I0
-meas tran i0 find cos at=2045n
-let worst = 0
-meas tran sine_mid_96_112 find sine at=331.25n
-meas tran sine_end_96_112 find sine at=545n
-let sine_residue_96_112 = (sine_mid_96_112 - sine_end_96_112)/i0
-echo "sine_residue_96_112 = $&sine_residue_96_112"
-if abs(sine_residue_96_112) > worst
-  let worst = abs(sine_residue_96_112)
+* PROBES
+* One line a follower: its name, source, replica gate and drain. The source is read against
+* the replica gate it tracks, so that the string's own common-mode settling drops out.
+set followers = ( a i_cos2 tri x2.drain_a )
+set followers = ( $followers b i_cos3 ref_c x2.drain_b )
+
+save tri ref_s x1.xcore.common x2.xcore.copy d0 d1 d2 d3 d4 d5 d6
+save vm_sp#branch vm_sn#branch vm_cp#branch vm_cn#branch
+let k = 1
+while k le $#followers
+  let k = k + 1
+  save $followers[$&k]
+  let k = k + 1
+  save $followers[$&k]
+  let k = k + 1
+  save $followers[$&k]
+  let k = k + 1
 end
-meas tran cos_mid_96_112 find cos at=331.25n
-meas tran cos_end_96_112 find cos at=545n
-let cos_residue_96_112 = (cos_mid_96_112 - cos_end_96_112)/i0
-echo "cos_residue_96_112 = $&cos_residue_96_112"
-if abs(cos_residue_96_112) > worst
-  let worst = abs(cos_residue_96_112)
+
+tran 0.1n 4050n 0 0.1n
+
+* RECORD
+* the post script reads each step's residue from this record
+let sine = i(vm_sp) - i(vm_sn)
+let cosine = i(vm_cp) - i(vm_cn)
+let sine_sum = i(vm_sp) + i(vm_sn)
+let cosine_sum = i(vm_cp) + i(vm_cn)
+let triangle = v(tri) - v(ref_s)
+let pair_source = v(x1.xcore.common)
+let copy_gate = v(x2.xcore.copy)
+set columns = ( sine cosine sine_sum cosine_sum triangle pair_source copy_gate d0 d1 d2 d3 d4 d5 d6 )
+let k = 1
+while k le $#followers
+  set name = $followers[$&k]
+  let k = k + 1
+  set source = $followers[$&k]
+  let k = k + 1
+  set gate = $followers[$&k]
+  let k = k + 1
+  set drain = $followers[$&k]
+  let k = k + 1
+  let source_{$name} = v({$source}) - v({$gate})
+  let drain_{$name} = v({$drain})
+  set columns = ( $columns source_{$name} drain_{$name} )
 end
-meas tran sine_mid_112_127 find sine at=581.25n
-meas tran sine_end_112_127 find sine at=795n
-let sine_residue_112_127 = (sine_mid_112_127 - sine_end_112_127)/i0
-echo "sine_residue_112_127 = $&sine_residue_112_127"
-if abs(sine_residue_112_127) > worst
-  let worst = abs(sine_residue_112_127)
-end
-meas tran cos_mid_112_127 find cos at=581.25n
-meas tran cos_end_112_127 find cos at=795n
-let cos_residue_112_127 = (cos_mid_112_127 - cos_end_112_127)/i0
-echo "cos_residue_112_127 = $&cos_residue_112_127"
-if abs(cos_residue_112_127) > worst
-  let worst = abs(cos_residue_112_127)
-end
-meas tran sine_mid_127_111 find sine at=831.25n
-meas tran sine_end_127_111 find sine at=1045n
-let sine_residue_127_111 = (sine_mid_127_111 - sine_end_127_111)/i0
-echo "sine_residue_127_111 = $&sine_residue_127_111"
-if abs(sine_residue_127_111) > worst
-  let worst = abs(sine_residue_127_111)
-end
-meas tran cos_mid_127_111 find cos at=831.25n
-meas tran cos_end_127_111 find cos at=1045n
-let cos_residue_127_111 = (cos_mid_127_111 - cos_end_127_111)/i0
-echo "cos_residue_127_111 = $&cos_residue_127_111"
-if abs(cos_residue_127_111) > worst
-  let worst = abs(cos_residue_127_111)
-end
-meas tran sine_mid_111_95 find sine at=1081.25n
-meas tran sine_end_111_95 find sine at=1295n
-let sine_residue_111_95 = (sine_mid_111_95 - sine_end_111_95)/i0
-echo "sine_residue_111_95 = $&sine_residue_111_95"
-if abs(sine_residue_111_95) > worst
-  let worst = abs(sine_residue_111_95)
-end
-meas tran cos_mid_111_95 find cos at=1081.25n
-meas tran cos_end_111_95 find cos at=1295n
-let cos_residue_111_95 = (cos_mid_111_95 - cos_end_111_95)/i0
-echo "cos_residue_111_95 = $&cos_residue_111_95"
-if abs(cos_residue_111_95) > worst
-  let worst = abs(cos_residue_111_95)
-end
-meas tran sine_mid_31_15 find sine at=1581.25n
-meas tran sine_end_31_15 find sine at=1795n
-let sine_residue_31_15 = (sine_mid_31_15 - sine_end_31_15)/i0
-echo "sine_residue_31_15 = $&sine_residue_31_15"
-if abs(sine_residue_31_15) > worst
-  let worst = abs(sine_residue_31_15)
-end
-meas tran cos_mid_31_15 find cos at=1581.25n
-meas tran cos_end_31_15 find cos at=1795n
-let cos_residue_31_15 = (cos_mid_31_15 - cos_end_31_15)/i0
-echo "cos_residue_31_15 = $&cos_residue_31_15"
-if abs(cos_residue_31_15) > worst
-  let worst = abs(cos_residue_31_15)
-end
-meas tran sine_mid_15_0 find sine at=1831.25n
-meas tran sine_end_15_0 find sine at=2045n
-let sine_residue_15_0 = (sine_mid_15_0 - sine_end_15_0)/i0
-echo "sine_residue_15_0 = $&sine_residue_15_0"
-if abs(sine_residue_15_0) > worst
-  let worst = abs(sine_residue_15_0)
-end
-meas tran cos_mid_15_0 find cos at=1831.25n
-meas tran cos_end_15_0 find cos at=2045n
-let cos_residue_15_0 = (cos_mid_15_0 - cos_end_15_0)/i0
-echo "cos_residue_15_0 = $&cos_residue_15_0"
-if abs(cos_residue_15_0) > worst
-  let worst = abs(cos_residue_15_0)
-end
-meas tran sine_mid_0_16 find sine at=2081.25n
-meas tran sine_end_0_16 find sine at=2295n
-let sine_residue_0_16 = (sine_mid_0_16 - sine_end_0_16)/i0
-echo "sine_residue_0_16 = $&sine_residue_0_16"
-if abs(sine_residue_0_16) > worst
-  let worst = abs(sine_residue_0_16)
-end
-meas tran cos_mid_0_16 find cos at=2081.25n
-meas tran cos_end_0_16 find cos at=2295n
-let cos_residue_0_16 = (cos_mid_0_16 - cos_end_0_16)/i0
-echo "cos_residue_0_16 = $&cos_residue_0_16"
-if abs(cos_residue_0_16) > worst
-  let worst = abs(cos_residue_0_16)
-end
-meas tran sine_mid_16_32 find sine at=2331.25n
-meas tran sine_end_16_32 find sine at=2545n
-let sine_residue_16_32 = (sine_mid_16_32 - sine_end_16_32)/i0
-echo "sine_residue_16_32 = $&sine_residue_16_32"
-if abs(sine_residue_16_32) > worst
-  let worst = abs(sine_residue_16_32)
-end
-meas tran cos_mid_16_32 find cos at=2331.25n
-meas tran cos_end_16_32 find cos at=2545n
-let cos_residue_16_32 = (cos_mid_16_32 - cos_end_16_32)/i0
-echo "cos_residue_16_32 = $&cos_residue_16_32"
-if abs(cos_residue_16_32) > worst
-  let worst = abs(cos_residue_16_32)
-end
-echo "residue_max = $&worst"
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata shaper_step.dat $columns
 .endc
 .end
