@@ -18,7 +18,7 @@ COLUMNS = ["time", "v(sin_p)", "v(sin_n)", "v(cos_p)", "v(cos_n)"]
 def main(folder, output):
     folder = Path(folder)
     table = read_table(folder / "whole.dat", COLUMNS)
-    parameters = read_parameters(folder / "run.sp", ["tclk", "tstop"])
+    parameters = read_parameters(folder / "run.sp", ["tclk", "tstop", "tw"])
     first, count, period = final_window(parameters)
     last = first + (count - 1) * period
     time = table["time"]

@@ -1,9 +1,10 @@
-rebquad whole circuit at fclk/64 with the logic in Verilator
+rebquad whole circuit at tuning word tw with the logic in Verilator
 
 .param tclk=62.5n
 .param tenable=1u
 .param treset=0.5u
 .param tstop=24.01u
+.param tw=262144
 
 .include $ROOT/spice/rebquad.spice
 .include $ROOT/benches/rebquad_next_stage.spice
@@ -28,13 +29,40 @@ renable enable_source enable_pad 100
 xenable enable_pad 0 0 dvdd dvdd en sky130_fd_sc_hd__buf_4
 
 * TUNING WORD
-* tw = 2^18 gives fclk/64; bit 18 is tied high, every other bit low.
-rtw_high tw_high dvdd 1k
-rtw_low tw_low 0 1k
+* tw = 2^18 gives fclk/64, and `--at tw=` sets another word. Each bit is tied to dvdd or 0
+* through 1 kohm.
+.subckt tuning_bit pin weight=1
+vlevel level 0 {dvdd*(floor(tw/weight) - 2*floor(tw/(2*weight)))}
+rpin level pin 1k
+.ends tuning_bit
+xtw0 tw0 tuning_bit weight=1
+xtw1 tw1 tuning_bit weight=2
+xtw2 tw2 tuning_bit weight=4
+xtw3 tw3 tuning_bit weight=8
+xtw4 tw4 tuning_bit weight=16
+xtw5 tw5 tuning_bit weight=32
+xtw6 tw6 tuning_bit weight=64
+xtw7 tw7 tuning_bit weight=128
+xtw8 tw8 tuning_bit weight=256
+xtw9 tw9 tuning_bit weight=512
+xtw10 tw10 tuning_bit weight=1024
+xtw11 tw11 tuning_bit weight=2048
+xtw12 tw12 tuning_bit weight=4096
+xtw13 tw13 tuning_bit weight=8192
+xtw14 tw14 tuning_bit weight=16384
+xtw15 tw15 tuning_bit weight=32768
+xtw16 tw16 tuning_bit weight=65536
+xtw17 tw17 tuning_bit weight=131072
+xtw18 tw18 tuning_bit weight=262144
+xtw19 tw19 tuning_bit weight=524288
+xtw20 tw20 tuning_bit weight=1048576
+xtw21 tw21 tuning_bit weight=2097152
+xtw22 tw22 tuning_bit weight=4194304
+xtw23 tw23 tuning_bit weight=8388608
 
 * LOGIC
-abridge_in [tw_low tw_low tw_low tw_low tw_low tw_high tw_low tw_low tw_low tw_low tw_low tw_low
-+ tw_low tw_low tw_low tw_low tw_low tw_low tw_low tw_low tw_low tw_low tw_low tw_low en rst_n clk]
+abridge_in [tw23 tw22 tw21 tw20 tw19 tw18 tw17 tw16 tw15 tw14 tw13 tw12
++ tw11 tw10 tw9 tw8 tw7 tw6 tw5 tw4 tw3 tw2 tw1 tw0 en rst_n clk]
 + [dtw23 dtw22 dtw21 dtw20 dtw19 dtw18 dtw17 dtw16 dtw15 dtw14 dtw13 dtw12
 + dtw11 dtw10 dtw9 dtw8 dtw7 dtw6 dtw5 dtw4 dtw3 dtw2 dtw1 dtw0 den drst_n dclk] bridge_in
 .model bridge_in adc_bridge in_low={0.5*dvdd-0.01} in_high={0.5*dvdd+0.01} rise_delay=10p fall_delay=10p

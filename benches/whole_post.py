@@ -16,7 +16,7 @@ def main():
 
     def compute():
         table = read_table(folder / "whole.dat", COLUMNS)
-        parameters = read_parameters(folder / "run.sp", ["tclk", "tenable", "tstop"])
+        parameters = read_parameters(folder / "run.sp", ["tclk", "tenable", "tstop", "tw"])
         return figures(table, parameters)
 
     return print_figures(compute, "whole_post")

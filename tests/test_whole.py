@@ -13,17 +13,17 @@ STOP = 24.01e-6
 
 
 def synthetic_table(gain_cos=1.0, cos_sign=1.0, ref_tau=0.3e-6, tri_tau=3e-9, swap=False, wake_tau=0.2e-6,
-                    crest_gain=1.0, crest_cut=np.inf):
+                    crest_gain=1.0, crest_cut=np.inf, steps=64):
     """A record like the whole bench's: ideal dual shaper stepping each clock."""
     time = np.arange(0.0, STOP, 0.25e-9)
     edges = TCLK / 2 + TCLK * np.arange(int(STOP / TCLK) + 1)
     step = np.searchsorted(edges, time, side="right") - 1
     running = edges[np.clip(step, 0, None)] >= ENABLE
     count = np.where(running & (step >= 0), step - int(np.ceil((ENABLE - TCLK / 2) / TCLK)) + 1, 0)
-    theta = 2 * np.pi * (count % 64) / 64 + np.pi / 1024
+    theta = 2 * np.pi * (count % steps) / steps + np.pi / 1024
     sin_out, cos_out = shaper.octant_outputs(theta)
     # the sine's crests come from the cosine shaper wherever the logic sets sel
-    octant = (count % 64) // 8
+    octant = (count % steps) // (steps // 8)
     sel = ((octant >> 1) ^ octant) & 1 == 1
     sin_out = np.where(sel, crest_gain * np.clip(sin_out, -crest_cut, crest_cut), sin_out)
     if swap:
@@ -32,9 +32,9 @@ def synthetic_table(gain_cos=1.0, cos_sign=1.0, ref_tau=0.3e-6, tri_tau=3e-9, sw
     sine = TYPICAL_PEAK_V * envelope * sin_out
     cosine = cos_sign * gain_cos * TYPICAL_PEAK_V * envelope * cos_out
     ref_c = np.where(time > ENABLE, 0.25 * (1 - np.exp(-(time - ENABLE) / ref_tau)), 0.0)
-    ramp = 0.488 * ((np.where(running, count, 0) % 64) / 64.0)
+    ramp = 0.488 * ((np.where(running, count, 0) % steps) / steps)
     since = time - edges[np.clip(step, 0, None)]
-    previous = 0.488 * ((np.where(running, count - 1, 0) % 64) / 64.0)
+    previous = 0.488 * ((np.where(running, count - 1, 0) % steps) / steps)
     tri = 0.256 + ramp + (previous - ramp) * np.exp(-since / tri_tau)
     return {
         "time": time,
@@ -44,7 +44,7 @@ def synthetic_table(gain_cos=1.0, cos_sign=1.0, ref_tau=0.3e-6, tri_tau=3e-9, sw
     }
 
 
-PARAMETERS = {"tclk": TCLK, "tenable": ENABLE, "tstop": STOP}
+PARAMETERS = {"tclk": TCLK, "tenable": ENABLE, "tstop": STOP, "tw": 1 << 18}
 
 
 def test_ideal_record_gives_the_fit_figures():
@@ -58,6 +58,24 @@ def test_ideal_record_gives_the_fit_figures():
     assert result["ref_start_us"] == pytest.approx(0.3 * np.log(100), abs=0.07)
     assert result["tri_tau_ns"] == pytest.approx(3.0, rel=0.05)
     assert abs(result["clip_pct"]) < 0.5
+
+
+def test_tuning_word_sets_the_steps_of_a_period():
+    result = figures(synthetic_table(steps=32), dict(PARAMETERS, tw=1 << 19))
+    assert result["sine_sfdr_dbc"] == pytest.approx(shaper.sampled_sfdr_dbc(32), abs=0.3)
+    assert result["sine_sfdr_dbc"] < figures(synthetic_table(), PARAMETERS)["sine_sfdr_dbc"] - 3.0
+    assert result["peak_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert result["phase_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert result["settle_error_pct"] < 0.1
+    # a record of 32 steps a period read as 64 puts its samples off the fold's states
+    with pytest.raises(MeasurementError):
+        figures(synthetic_table(steps=32), PARAMETERS)
+
+
+@pytest.mark.parametrize("word", [0, 3 << 17, 1 << 22])
+def test_tuning_word_that_gives_no_whole_period_fails(word):
+    with pytest.raises(MeasurementError):
+        figures(synthetic_table(), dict(PARAMETERS, tw=word))
 
 
 @pytest.mark.parametrize("crest_gain", [1.0175, 0.9825])
@@ -174,8 +192,11 @@ def test_final_window_ends_on_the_last_whole_period():
     first, count, period = final_window(PARAMETERS)
     assert count == 256
     assert first + (count - 1) * period == pytest.approx(24.0e-6)
+    first, count, period = final_window(dict(PARAMETERS, tw=1 << 19))
+    assert count == 128
+    assert first + (count - 1) * period == pytest.approx(24.0e-6)
     with pytest.raises(MeasurementError):
-        final_window({"tclk": TCLK, "tstop": 10e-6})
+        final_window({"tclk": TCLK, "tstop": 10e-6, "tw": 1 << 14})
 
 
 def test_figures_are_printed_or_the_run_fails(capsys):

@@ -8,7 +8,6 @@ from rebquad.waveform import (clip_pct, common_mode_pp, settle_error_pct, start_
                               wake_peak_ratio)
 
 PERIODS = 4
-STEPS = 64
 SETTLE_AFTER = 3e-6
 
 
@@ -20,14 +19,23 @@ def mid_interval_samples(time, value, first, count, period):
     return np.interp(instants, time, value)
 
 
+def steps_per_period(parameters):
+    """Clocks in one period of the deck's tuning word tw, which must divide 2^24 into 8 or more."""
+    word = parameters["tw"]
+    steps = (1 << 24) / word if word > 0 else 0.0
+    if steps != np.floor(steps) or steps < 8:
+        raise MeasurementError(f"tw = {word:g} does not divide 2^24 into whole periods of 8 clocks or more")
+    return int(steps)
+
+
 def final_window(parameters):
-    """Instants of the last PERIODS * STEPS mid-interval samples: (first, count, period).
+    """Instants of the last PERIODS periods of mid-interval samples: (first, count, period).
 
     Clock edges at the logic are tclk/2 + k tclk, so mid-interval lies at whole
     multiples of tclk.
     """
     period = parameters["tclk"]
-    count = PERIODS * STEPS
+    count = PERIODS * steps_per_period(parameters)
     last = np.floor(parameters["tstop"] / period + 1e-9) * period
     first = last - (count - 1) * period
     if first <= 0.0:
@@ -63,6 +71,7 @@ def triangle_tau(time, tri, ref_s, clock_edges, period):
 def figures(table, parameters):
     time = table["time"]
     enable = parameters["tenable"]
+    steps = steps_per_period(parameters)
     first, count, period = final_window(parameters)
     last = first + (count - 1) * period
     sine = mid_interval_samples(time, table["v(sin_p)"] - table["v(sin_n)"], first, count, period)
@@ -87,8 +96,8 @@ def figures(table, parameters):
     for name in ("sin", "cos"):
         trace = table[f"v({name}_p)"] - table[f"v({name}_n)"]
         record = mid_interval_samples(time, trace, period * start_index, total, period)
-        crest = (crest_offset(record[-count:], STEPS) + (total - count)) % (STEPS / 2)
-        worst = max(worst, settle_error_pct(record, STEPS, crest, PERIODS))
+        crest = (crest_offset(record[-count:], steps) + (total - count)) % (steps / 2)
+        worst = max(worst, settle_error_pct(record, steps, crest, PERIODS))
     result["settle_error_pct"] = worst
 
     # Common mode of each pair at the mid-interval instants, and the largest
