@@ -17,8 +17,9 @@ from rebquad.whole import figures as whole_figures  # noqa: E402
 TCLK = 62.5e-9
 WORD = 1 << 18                          # fclk/64, the whole-circuit bench's tone
 WORD_ALL_BITS = 1 << 14                 # one code a clock, so every DAC bit switches
-STEP_WORD = 1 << 17                     # 8-code steps; the fclk/64 codes are among them
-STEP_STATES = 145                       # one period and the next octant entry
+# Runs of 8, 16, 32 and 64-code steps, each a whole period or more, so that every size
+# enters every octant.
+STEP_RUNS = [(1 << 17, 128), (1 << 18, 64), (1 << 19, 32), (1 << 20, 32)]
 SOURCES = [ROOT / "model" / "rebquad_model_run.sv", ROOT / "model" / "rebquad_model.sv",
            ROOT / "rtl" / "rebquad_logic.sv"]
 ERROR = re.compile(r"error", re.IGNORECASE)
@@ -95,24 +96,29 @@ def characterise(folder):
     settled = {name: np.interp(ends, record["time"], record[name]) for name in ("difference", "sine", "cosine")}
     dac, core, by_code = model.tables_from_states(settled["difference"], settled["sine"], settled["cosine"])
 
-    octant, code = model.sequence(STEP_WORD, STEP_STATES)
+    octant, code, steps = model.word_runs(STEP_RUNS)
     record = run_states(folder / "step", octant, code, 2e-9)
-    instants = TCLK * np.arange(1, STEP_STATES)
+    instants = TCLK * np.arange(1, octant.size)
     if instants[-1] > record["time"][-1]:
         raise MeasurementError("the step record ends before its last state")
     fits = []
     for column, output in ((1, "sine"), (2, "cosine")):
         sampled = np.interp(instants, record["time"], record[output])
-        fits.append(model.fit_residue(octant[1:], code[1:], core[:, :, column], sampled, output))
+        fits.append(model.fit_residue(octant[1:], code[1:], steps[1:], core[:, :, column], sampled, output))
+    (sizes, *_), (cosine_sizes, *_) = fits
+    if not np.array_equal(sizes, cosine_sizes):
+        raise MeasurementError("the two outputs' fits hold different step sizes")
+    # each share as (size, output), the glitch as (octant, output)
+    rho_sine_shaper, rho_cosine_shaper, rho_load, glitch = (
+        np.column_stack([fits[0][part], fits[1][part]]) for part in (1, 2, 3, 4))
     tables = folder / "tables"
-    rho_sine_shaper, rho_cosine_shaper, rho_load, glitch = (np.array(values) for values in zip(*fits))
-    model.write_tables(tables, dac, core, rho_sine_shaper, rho_cosine_shaper, rho_load, glitch.T)
-    return tables, by_code, rho_sine_shaper, rho_cosine_shaper, rho_load, glitch
+    model.write_tables(tables, dac, core, sizes, rho_sine_shaper, rho_cosine_shaper, rho_load, glitch)
+    return tables, by_code, sizes, rho_sine_shaper, rho_cosine_shaper, rho_load, glitch
 
 
 # FIGURES
 def compute(folder):
-    tables, by_code, rho_sine_shaper, rho_cosine_shaper, rho_load, glitch = characterise(folder)
+    tables, by_code, sizes, rho_sine_shaper, rho_cosine_shaper, rho_load, glitch = characterise(folder)
     inl = model.inl_lsb(by_code.mean(axis=0))
 
     count = 4 * 64
@@ -127,22 +133,27 @@ def compute(folder):
     simulate(ROOT / "benches" / "whole.sp", whole, 30)
     table = read_table(whole / "whole.dat", ["time", "v(sin_p)", "v(sin_n)", "v(cos_p)", "v(cos_n)",
                                                "v(xdut.ref_c)", "v(xdut.tri)", "v(xdut.ref_s)"])
-    parameters = read_parameters(whole / "whole.sp", ["tclk", "tenable", "tstop"])
+    parameters = read_parameters(whole / "whole.sp", ["tclk", "tenable", "tstop", "tw"])
+    if parameters["tw"] != WORD:
+        raise MeasurementError(f"the whole bench runs tw = {parameters['tw']:g}, not fclk/64")
     transistor_sfdr = whole_figures(table, parameters)["sine_sfdr_dbc"]
 
-    return {
+    result = {
         "sfdr_delta_db": model_sfdr - transistor_sfdr,
         "model_sfdr_dbc": model_sfdr,
         "transistor_sfdr_dbc": transistor_sfdr,
         "thd_pct": model_thd,
         "inl_max_lsb": float(np.max(np.abs(inl))),
         "sfdr_tw14_dbc": sfdr_all_bits,
-        "rho_sine_shaper": rho_sine_shaper[0],
-        "rho_cosine_shaper": rho_cosine_shaper[1],
-        "rho_load_sine": rho_load[0],
-        "rho_load_cosine": rho_load[1],
-        "glitch_max_mv": 1e3 * float(np.max(np.abs(glitch))),
     }
+    # each shaper's share on the output it feeds while sel is low
+    for number, size in enumerate(sizes):
+        result[f"rho_sine_shaper_{size}"] = rho_sine_shaper[number, 0]
+        result[f"rho_cosine_shaper_{size}"] = rho_cosine_shaper[number, 1]
+        result[f"rho_load_sine_{size}"] = rho_load[number, 0]
+        result[f"rho_load_cosine_{size}"] = rho_load[number, 1]
+    result["glitch_max_mv"] = 1e3 * float(np.max(np.abs(glitch)))
+    return result
 
 
 def main():

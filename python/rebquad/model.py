@@ -11,6 +11,7 @@ from rebquad.spectrum import MeasurementError, analyse
 CODES = 128
 OCTANTS = 8
 STATES = OCTANTS * CODES
+MAX_SIZES = 8                           # step sizes that residue.tab may hold, as many as the model reserves
 
 
 # STATE ORDER
@@ -32,9 +33,31 @@ def state_code(state):
 def sequence(word, count):
     """Octant and code the logic gives on each of `count` clocks from phase zero."""
     phase = (np.arange(count, dtype=np.int64) * word) % (1 << 24)
+    return fold(phase)
+
+
+def fold(phase):
+    """Octant and DAC code of each 24-bit phase, as the logic's decoder folds it."""
     octant = phase >> 21
     fine = (phase >> 14) & 0x7F
     return octant, np.where(octant & 1, 127 - fine, fine)
+
+
+def word_runs(runs):
+    """Octant, code and code step of each clock when runs of (word, clocks) follow each other.
+
+    The phase carries on from one run into the next, as the accumulator's would if the tuning
+    word changed on a clock edge. State 0 sits at phase zero with a step of 0; a state's step
+    is the phase increment that led to it, in codes.
+    """
+    increments = [np.zeros(1, dtype=np.int64)]
+    for word, clocks in runs:
+        if word <= 0 or word >= 1 << 24 or word % (1 << 14) or clocks < 1:
+            raise MeasurementError(f"a run of tw = {word} must step whole codes for at least one clock")
+        increments.append(np.full(clocks, word, dtype=np.int64))
+    increments = np.concatenate(increments)
+    octant, code = fold(np.cumsum(increments) % (1 << 24))
+    return octant, code, increments >> 14
 
 
 # DAC TABLE
@@ -90,27 +113,33 @@ def tables_from_states(difference, sine, cosine):
 
 
 # RESIDUE FROM THE STEP TRANSIENT
-def fit_residue(octants, codes, table, sampled, output):
-    """Shares of a step left at mid-interval, and the further residue of each octant entry.
+def fit_residue(octants, codes, steps, table, sampled, output):
+    """Shares of a step left at mid-interval for each step size, and the residue of each octant entry.
 
     table[o, code] is the settled value of the output ("sine" or "cosine") and sampled[n] the
-    transient output at the mid-interval of state n (octants[n], codes[n]). Each shaper settles
-    from the previous code under the present routing at its own rate, because the combiner
-    swaps at once, while the loads settle from the previous output:
-        residue = rho_shaper[feeding shaper] (table[o_n, c_n-1] - table[o_n, c_n])
-                + rho_load (table[o_n-1, c_n-1] - table[o_n, c_n]) + glitch[o_n] at an entry.
-    Returns (rho of the sine shaper, rho of the cosine shaper, rho_load, glitch[8]).
+    transient output at the mid-interval of state n (octants[n], codes[n]), which a step of
+    steps[n] codes led to. Each shaper settles from the previous code under the present
+    routing at its own rate, because the combiner swaps at once, while the loads settle from
+    the previous output:
+        residue = rho_shaper[size][feeding shaper] (table[o_n, c_n-1] - table[o_n, c_n])
+                + rho_load[size] (table[o_n-1, c_n-1] - table[o_n, c_n]) + glitch[o_n] at an entry.
+    The shares of each step size are fitted on its own states. The glitch of an octant is the
+    mean of what they leave at its entries, over every size.
+    Returns (sizes, rho of the sine shaper, rho of the cosine shaper, rho_load, glitch[8]),
+    each share an array over the sizes in rising order.
     """
     if output not in ("sine", "cosine"):
         raise MeasurementError(f"unknown output {output!r}")
     octants = np.asarray(octants)
     codes = np.asarray(codes)
+    steps = np.asarray(steps)
     table = np.asarray(table, dtype=float)
     sampled = np.asarray(sampled, dtype=float)
     if table.shape != (OCTANTS, CODES) or not np.all(np.isfinite(table)):
         raise MeasurementError("the settled table must hold 8 x 128 finite values")
-    if octants.ndim != 1 or octants.shape != codes.shape or codes.shape != sampled.shape or sampled.size < 3:
-        raise MeasurementError("octants, codes and sampled outputs must be equal vectors")
+    if (octants.ndim != 1 or octants.shape != codes.shape or codes.shape != sampled.shape
+            or steps.shape != codes.shape or sampled.size < 3):
+        raise MeasurementError("octants, codes, steps and sampled outputs must be equal vectors")
     if not np.all(np.isfinite(sampled)):
         raise MeasurementError("the step record holds a non-finite value")
     present = table[octants[1:], codes[1:]]
@@ -119,19 +148,32 @@ def fit_residue(octants, codes, table, sampled, output):
     output_step = table[octants[:-1], codes[:-1]] - present
     sel, _, _ = decode(octants[1:])
     from_cosine = sel == (1 if output == "sine" else 0)
-    steps = np.column_stack([shaper_step * ~from_cosine, shaper_step * from_cosine, output_step])
-    if np.linalg.matrix_rank(steps) < 3:
-        raise MeasurementError("the step record can't tell the two shapers' settling from the loads'")
-    shares, *_ = np.linalg.lstsq(steps, residue, rcond=None)
-    left = residue - steps @ shares
-    entry = octants[1:] != octants[:-1]
+    columns = np.column_stack([shaper_step * ~from_cosine, shaper_step * from_cosine, output_step])
+    size = steps[1:]
+    sizes = np.unique(size[size > 0])
+    if sizes.size == 0:
+        raise MeasurementError("the step record holds no step")
+    shares = np.zeros((sizes.size, 3))
+    left = np.zeros(residue.size)
+    for number, value in enumerate(sizes):
+        chosen = size == value
+        if np.linalg.matrix_rank(columns[chosen]) < 3:
+            raise MeasurementError(f"the {value}-code steps can't tell the two shapers' settling from the loads'")
+        shares[number], *_ = np.linalg.lstsq(columns[chosen], residue[chosen], rcond=None)
+        left[chosen] = residue[chosen] - columns[chosen] @ shares[number]
+    entry = (octants[1:] != octants[:-1]) & (size > 0)
     glitch = np.zeros(OCTANTS)
     for octant in range(OCTANTS):
         chosen = entry & (octants[1:] == octant)
         if not np.any(chosen):
             raise MeasurementError(f"the step record never enters octant {octant}")
         glitch[octant] = float(np.mean(left[chosen]))
-    return float(shares[0]), float(shares[1]), float(shares[2]), glitch
+    return sizes, shares[:, 0], shares[:, 1], shares[:, 2], glitch
+
+
+def shares_at(step, sizes, shares):
+    """A share at a step of `step` codes, linear between the fitted sizes and held beyond them."""
+    return np.interp(step, np.asarray(sizes, dtype=float), np.asarray(shares, dtype=float))
 
 
 # STEP SEQUENCE
@@ -171,28 +213,41 @@ def state_sources(octant, code, period, high, delay=EDGE_DELAY, edge=0.2e-9):
 
 
 # FILES
-def write_tables(folder, dac, core, rho_sine_shaper, rho_cosine_shaper, rho_load, glitch):
+def write_tables(folder, dac, core, sizes, rho_sine_shaper, rho_cosine_shaper, rho_load, glitch):
     """dac.tab, core.tab and residue.tab as the model reads them: numbers only.
 
-    Each share and each row of glitch holds (sine output, cosine output).
+    residue.tab holds the count of step sizes, then for each size in rising order the size in
+    codes and its three shares, each share as (sine output, cosine output), then glitch.
     """
     folder = Path(folder)
     dac = np.asarray(dac, dtype=float)
     core = np.asarray(core, dtype=float)
+    sizes = np.asarray(sizes)
+    shares = [np.asarray(share, dtype=float) for share in (rho_sine_shaper, rho_cosine_shaper, rho_load)]
     glitch = np.asarray(glitch, dtype=float)
     if dac.shape != (CODES,) or core.shape != (OCTANTS, CODES, 3) or glitch.shape != (OCTANTS, 2):
         raise MeasurementError("tables of the wrong shape")
+    if (sizes.ndim != 1 or not 1 <= sizes.size <= MAX_SIZES or np.any(np.diff(sizes) <= 0)
+            or np.any(sizes < 1) or any(share.shape != (sizes.size, 2) for share in shares)):
+        raise MeasurementError("the shares need one row of two values for each of up to "
+                               f"{MAX_SIZES} rising step sizes")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "dac.tab").write_text("".join(f"{value:.9e}\n" for value in dac))
     (folder / "core.tab").write_text(
         "".join(f"{x:.9e} {s:.9e} {c:.9e}\n" for x, s, c in core.reshape(-1, 3)))
-    (folder / "residue.tab").write_text(
-        "".join(f"{share[0]:.9e} {share[1]:.9e}\n" for share in (rho_sine_shaper, rho_cosine_shaper, rho_load))
-        + "".join(f"{s:.9e} {c:.9e}\n" for s, c in glitch))
+    rows = [f"{sizes.size}\n"]
+    for number, size in enumerate(sizes):
+        values = " ".join(f"{share[number, 0]:.9e} {share[number, 1]:.9e}" for share in shares)
+        rows.append(f"{int(size)} {values}\n")
+    rows += [f"{s:.9e} {c:.9e}\n" for s, c in glitch]
+    (folder / "residue.tab").write_text("".join(rows))
 
 
 def ideal_tables(peak=0.25):
-    """Tables of the fitted dual shaper with an ideal DAC, no residue, outputs of `peak` V at gamma = 1."""
+    """Tables of the fitted dual shaper with an ideal DAC, no residue, outputs of `peak` V at gamma = 1.
+
+    Returns the arguments of write_tables after the folder.
+    """
     x = (np.arange(CODES) + 0.5) / 256.0
     core = np.zeros((OCTANTS, CODES, 3))
     sine, cosine = sine_segment(x), cosine_segment(x)
@@ -202,7 +257,8 @@ def ideal_tables(peak=0.25):
         core[octant, :, 0] = x
         core[octant, :, 1] = peak * (-to_sine if neg_sin else to_sine)
         core[octant, :, 2] = peak * (-to_cosine if neg_cos else to_cosine)
-    return x, core, (0.0, 0.0), (0.0, 0.0), (0.0, 0.0), np.zeros((OCTANTS, 2))
+    no_share = np.zeros((1, 2))
+    return x, core, np.array([8]), no_share, no_share, no_share, np.zeros((OCTANTS, 2))
 
 
 # MODEL RECORDS
