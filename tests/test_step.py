@@ -73,7 +73,8 @@ def test_each_output_residue_over_i0_with_its_sign():
     # a rising code leaves the sine below its settled value, a falling one above it
     assert result["sine_residue_96_112"] < 0 < result["sine_residue_127_111"]
     assert result["sine_step_0_64"] == pytest.approx(np.sin(np.pi / 8), rel=1e-3)
-    assert result["cos_step_127_63"] == pytest.approx(np.cos(np.pi / 4 * 63 / 128) - np.cos(np.pi / 4 * 127 / 128), rel=1e-3)
+    falling = np.cos(np.pi / 4 * 63 / 128) - np.cos(np.pi / 4 * 127 / 128)
+    assert result["cos_step_127_63"] == pytest.approx(falling, rel=1e-3)
 
 
 def test_a_disturbed_sum_shows_in_its_own_figure_alone():

@@ -13,7 +13,7 @@ FCLK64_WORD = 1 << 18
 OUTPUTS = ("sine", "cosine")
 SUMS = ("sine_sum", "cosine_sum")
 NODES = ("triangle", "pair_source", "copy_gate")
-SHORT = {"sine": "sine", "cosine": "cos", "sine_sum": "sine_sum", "cosine_sum": "cos_sum", "triangle": "tri"}
+PREFIXES = {"sine": "sine", "cosine": "cos", "sine_sum": "sine_sum", "cosine_sum": "cos_sum", "triangle": "tri"}
 
 
 def fclk64_steps():
@@ -52,7 +52,7 @@ def interval_codes(table, first, interval, high):
         if np.any(np.abs(early - 0.5) < 0.3) or np.any(np.abs(late - 0.5) < 0.3):
             raise MeasurementError(f"{name} sits between the logic levels")
         if np.any((early > 0.5) != (late > 0.5)):
-            raise MeasurementError(f"{name} changes inside an interval; the edges do not match tfirst and tstep")
+            raise MeasurementError(f"{name} changes inside an interval, so the edges do not match tfirst and tstep")
         codes += (late > 0.5).astype(int) << bit
     return codes
 
@@ -103,15 +103,15 @@ def residues(table, first, interval, high):
 
         for name in OUTPUTS:
             residue = float((at(name, mid) - at(name, end)) / i0)
-            result[f"{SHORT[name]}_step_{label}"] = float((at(name, end) - at(name, edge - BEFORE)) / i0)
-            result[f"{SHORT[name]}_residue_{label}"] = residue
+            result[f"{PREFIXES[name]}_step_{label}"] = float((at(name, end) - at(name, edge - BEFORE)) / i0)
+            result[f"{PREFIXES[name]}_residue_{label}"] = residue
             if (start, stop) in chosen:
                 worst = abs(residue) if worst is None else max(worst, abs(residue))
         for name in SUMS:
-            result[f"{SHORT[name]}_residue_{label}"] = float((at(name, mid) - at(name, end)) / i0)
+            result[f"{PREFIXES[name]}_residue_{label}"] = float((at(name, mid) - at(name, end)) / i0)
         result[f"tri_step_mv_{label}"] = 1e3 * float(at("triangle", end) - at("triangle", edge - BEFORE))
         for name in nodes:
-            result[f"{SHORT.get(name, name)}_residue_mv_{label}"] = 1e3 * float(at(name, mid) - at(name, end))
+            result[f"{PREFIXES.get(name, name)}_residue_mv_{label}"] = 1e3 * float(at(name, mid) - at(name, end))
 
     if worst is None:
         raise MeasurementError("the record holds none of the steps of fclk/64")
