@@ -790,18 +790,18 @@ proc sine {} {
 set follower_w 7.06     ;# finger of the replica, square and copy
 set follower_l 4
 set follower_nf 1       ;# fingers a device, one or even
-set sink_w 24           ;# also the replica sink diode
+set sink_w 16           ;# also the replica sink diode
 set miller_side 8
 
 # dense followers A2 and B2
 set dense_w 1.765
 set dense_l 4
 set dense_nf 1
-set dense_sink_w 25.2
+set dense_sink_w 16.8
 set dense_miller_side 6.5
 
 # shared by all four
-set sink_l 6
+set sink_l 4
 set shunt_w 10
 set shunt_l 0.5
 set mirror_w 10         ;# complement mirror finger

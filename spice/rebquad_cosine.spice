@@ -16,8 +16,9 @@ xinvp en_b en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.
 xinvn en_b en avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=2.16 ps=2.16 nf=1
 
 * REPLICA SINK DIODE
-* same device as the follower sinks
-xsink_diode i_cos1 i_cos1 avss avss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+* same device as the follower sinks. The five 16/4 gates charge from I_r alone at wake-up,
+* and 24/6 sinks held the followers' kick on ref_c past 2 us at slow_cold.
+xsink_diode i_cos1 i_cos1 avss avss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 
 * FOLLOWERS
 * A holds i_cos2 at V(tri) + |Vth| + V_r and squares with its gate on ref_c. B holds i_cos3
@@ -74,7 +75,7 @@ xcopy copy gate_square source source sky130_fd_pr__pfet_01v8_lvt w=7.06 l=4 ad=2
 * lvt and wide for a low Vgs, which keeps xreplica saturated at fast_hot
 xshunt source shunt_gate avss avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.2 ps=21.2 nf=1
 * matched to the replica sink diode
-xsink drain sink_gate avss avss sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+xsink drain sink_gate avss avss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 * Miller capacitor from the drain to the follower source, about 130 fF. A capacitor to avss
 * slow enough for 45 degrees left a step residue of 3% at 31 ns, because the source pole of
 * these long squarer devices sits near 30 MHz; across the shunt it splits the poles instead.
@@ -92,7 +93,7 @@ xcopy copy gate_square source source sky130_fd_pr__pfet_01v8_lvt w=1.765 l=4 ad=
 xshunt source shunt_gate avss avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=21.2 ps=21.2 nf=1
 * 5% wider than the main sinks. The dense pair's I_r then exceeds the main pair's by 5%, whose
 * four replica currents add about 3% to gamma I0 and centre alpha/gamma between the corners.
-xsink drain sink_gate avss avss sky130_fd_pr__nfet_01v8 w=25.2 l=6 ad=7.31 as=7.31 pd=50.98 ps=50.98 nf=1
+xsink drain sink_gate avss avss sky130_fd_pr__nfet_01v8 w=16.8 l=4 ad=4.87 as=4.87 pd=34.18 ps=34.18 nf=1
 xcomp drain source sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 .ends rebquad_cosine_follower_dense

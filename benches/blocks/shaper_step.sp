@@ -73,6 +73,8 @@ set num_threads=1
 * the replica gate it tracks, so that the string's own common-mode settling drops out.
 set followers = ( a i_cos2 tri x2.drain_a )
 set followers = ( $followers b i_cos3 ref_c x2.drain_b )
+set followers = ( $followers a2 i_cos4 tri x2.drain_a2 )
+set followers = ( $followers b2 i_cos5 ref_c x2.drain_b2 )
 
 save tri ref_s x1.xcore.common x2.xcore.copy d0 d1 d2 d3 d4 d5 d6
 save vm_sp#branch vm_sn#branch vm_cp#branch vm_cn#branch
