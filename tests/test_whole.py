@@ -69,6 +69,7 @@ def test_tuning_word_sets_the_steps_of_a_period():
     assert result["peak_ratio"] == pytest.approx(1.0, abs=0.01)
     assert result["phase_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert result["settle_error_pct"] < 0.1
+    assert "clip_pct" not in result
     # a record of 32 steps a period read as 64 puts its samples off the fold's states
     with pytest.raises(MeasurementError):
         figures(synthetic_table(steps=32), PARAMETERS)

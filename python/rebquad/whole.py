@@ -9,6 +9,7 @@ from rebquad.waveform import (clip_pct, common_mode_pp, settle_error_pct, start_
 
 PERIODS = 4
 SETTLE_AFTER = 3e-6
+CLIP_STEPS = 64
 
 
 def mid_interval_samples(time, value, first, count, period):
@@ -83,11 +84,14 @@ def figures(table, parameters):
         "peak_ratio": spectrum.amplitude / TYPICAL_PEAK_V,
         "phase_error_deg": phase_error_deg(sine, cosine, PERIODS),
         "amplitude_mismatch_pct": amplitude_mismatch_pct(sine, cosine, PERIODS),
-        "clip_pct": clip_pct(sine, PERIODS),
         "sine_thd_pct": spectrum.thd_pct,
         "sine_spur_order": spectrum.worst_bin / PERIODS,
         "sine_peak_mv": 1e3 * spectrum.amplitude,
     }
+    # Below 64 states a period the fold leaves too few codes of the crest shaper away from
+    # the crests to fit its law, so the clipping figure is read at fclk/64 and slower only.
+    if steps >= CLIP_STEPS:
+        result["clip_pct"] = clip_pct(sine, PERIODS)
 
     # Settling from 3 us after enable, blocks aligned to the final zero crossings.
     start_index = int(np.ceil((enable + SETTLE_AFTER) / period - 1e-9))
