@@ -49,7 +49,7 @@ vinject_r inject_r 0 dc 0 ac 1
 * the 12/12 mirror gate lost from ng at the break, about 2/3 of its 1.2 pF of oxide
 xload_r ng_reference 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xdac avdd 0 en d0 d1 d2 d3 d4 d5 d6 ib_dac tri ref_s ref_c rebquad_dac
-xsine avdd 0 en ib_core tri ref_s s_p s_n c_p c_n i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 rebquad_sine
+xsine avdd 0 en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 rebquad_sine
 
 * BANK DIODE LOOP OPEN
 * A second sine cell, rebuilt from its schematic core and biased from a reference of its
@@ -67,7 +67,7 @@ xload_k bank_g 0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 * COSINE SHAPER WITH THE FOLLOWER LOOPS OPEN
 * The cosine cell is rebuilt from its core. An inductor closes each follower loop at DC
 * between the drain and the shunt gate, and a capacitor injects the test signal there.
-xcosine avdd 0 en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_c c_p c_n
+xcosine avdd 0 en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 tri ref_c c_p c_n
 + drain_a gate_a drain_b gate_b drain_a2 gate_a2 drain_b2 gate_b2 rebquad_cosine_core
 lbreak_a drain_a gate_a 1e9
 cinject_a gate_a inject_a 1

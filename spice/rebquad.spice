@@ -5,8 +5,8 @@ xreference avdd avss en ib_dac ib_core rebquad_reference
 xdac avdd avss en d0 d1 d2 d3 d4 d5 d6 ib_dac tri ref_s ref_c rebquad_dac
 
 * DUAL SHAPER
-xsine avdd avss en ib_core tri ref_s s_p s_n c_p c_n i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 rebquad_sine
-xcosine avdd avss en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_c c_p c_n rebquad_cosine
+xsine avdd avss en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 rebquad_sine
+xcosine avdd avss en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 tri ref_c c_p c_n rebquad_cosine
 
 * OCTANT COMBINER
 xcombiner avdd avss en sel neg_sin neg_cos s_p s_n c_p c_n sin_p sin_n cos_p cos_n rebquad_combiner
@@ -27,5 +27,6 @@ cw_i_cos2 i_cos2 avss 20f
 cw_i_cos3 i_cos3 avss 20f
 cw_i_cos4 i_cos4 avss 20f
 cw_i_cos5 i_cos5 avss 20f
+cw_i_cos6 i_cos6 avss 20f
 
 .ends

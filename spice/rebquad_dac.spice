@@ -94,8 +94,9 @@ xd0 avdd avss d0 gp0 gn0 rebquad_dac_driver
 * STRING
 * R_tri is one 2.383 kohm unit, so 256 I_LSB R_tri = 0.488 V
 xrt tri ref_s avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-* R_phi = R_tri / 41 = 2 phi R_tri from 41 whole units in parallel, so its contacts and ends
-* scale like those of R_tri and R.
+* R_phi = R_tri / 16 from 16 whole units in parallel, so its contacts and ends scale like those
+* of R_tri and R. The string's phi of 0.031 exceeds the fit's 0.0122 because the two-density
+* squarer adds a linear term of its own, about -0.019 of phi at tt.
 xrp1 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
 xrp2 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
 xrp3 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
@@ -112,31 +113,6 @@ xrp13 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
 xrp14 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
 xrp15 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
 xrp16 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp17 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp18 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp19 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp20 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp21 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp22 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp23 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp24 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp25 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp26 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp27 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp28 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp29 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp30 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp31 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp32 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp33 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp34 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp35 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp36 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp37 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp38 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp39 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp40 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
-xrp41 ref_s ref_c avss sky130_fd_pr__res_generic_nd w=2 l=40.05
 * one unit puts ref_c at 0.244 V
 xrb ref_c avss avss sky130_fd_pr__res_generic_nd w=2 l=40.05
 * 40x40 um MIM, about 3.3 pF, holds ref_s and ref_c against the shapers' kick

@@ -1,14 +1,14 @@
-.subckt rebquad_sine avdd avss en ib_core tri ref_s s_p s_n c_p c_n i_cos1 i_cos2 i_cos3 i_cos4 i_cos5
+.subckt rebquad_sine avdd avss en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6
 
 * BANK DIODE LOOP
 * The cascoded diode of the bias bank closes here, at the diode's gate, so that the
 * stability bench can open it.
-xcore avdd avss en ib_core tri ref_s s_p s_n c_p c_n i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 bank_g bank_g
+xcore avdd avss en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 bank_g bank_g
 + rebquad_sine_core
 
 .ends rebquad_sine
 
-.subckt rebquad_sine_core avdd avss en ib_core tri ref_s s_p s_n c_p c_n i_cos1 i_cos2 i_cos3 i_cos4 i_cos5
+.subckt rebquad_sine_core avdd avss en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6
 + bank_g diode_gate
 
 * ENABLE
@@ -19,7 +19,7 @@ xinvn en_b en avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * BANK SUPPLY
 * The bank is powered through its own header because several hundred um of lvt width leak about
 * 200 nA at fast_hot even with every gate clamped to avdd. Every bank source shares this
-* rail, so its drop of about 15 mV leaves the ratios alone. L = 0.5 um keeps its own leakage low.
+* rail, so its drop of about 12 mV leaves the ratios alone. L = 0.5 um keeps its own leakage low.
 xheader bank_rail en_b avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=85.16 ps=85.16 nf=8
 
 * BIAS BANK DIODE
@@ -38,18 +38,18 @@ xrcasc bank_g ib_core avss sky130_fd_pr__res_generic_nd w=1 l=120
 * 50 units, tail
 xtail tail_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=150 l=4 ad=43.50 as=43.50 pd=179.58 ps=179.58 nf=50
 xtail_casc common ib_core tail_d avdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58.00 as=58.00 pd=229.58 ps=229.58 nf=50
-* 19 units into each sine output, so that both shapers carry the same sum
-xsp sp_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=57 l=4 ad=16.53 as=16.53 pd=68.60 ps=68.60 nf=19
-xsp_casc s_p ib_core sp_d avdd sky130_fd_pr__pfet_01v8_lvt w=76 l=1 ad=22.04 as=22.04 pd=87.60 ps=87.60 nf=19
-xsn sn_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=57 l=4 ad=16.53 as=16.53 pd=68.60 ps=68.60 nf=19
-xsn_casc s_n ib_core sn_d avdd sky130_fd_pr__pfet_01v8_lvt w=76 l=1 ad=22.04 as=22.04 pd=87.60 ps=87.60 nf=19
-* 67 units into c_p and 19 into c_n. Their difference is gamma I0, and c_n's 19 units keep the
-* dense copy mirror saturated below c_n at code 0. The complement mirrors run about 1.5 uA
-* short at the output levels, so the constants sum to two units less than the sine side.
-xcp cp_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=201 l=4 ad=58.29 as=58.29 pd=240.44 ps=240.44 nf=67
-xcp_casc c_p ib_core cp_d avdd sky130_fd_pr__pfet_01v8_lvt w=268 l=1 ad=77.72 as=77.72 pd=307.44 ps=307.44 nf=67
-xcn cn_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=57 l=4 ad=16.53 as=16.53 pd=68.60 ps=68.60 nf=19
-xcn_casc c_n ib_core cn_d avdd sky130_fd_pr__pfet_01v8_lvt w=76 l=1 ad=22.04 as=22.04 pd=87.60 ps=87.60 nf=19
+* 7 units into each sine output, so that both shapers carry the same sum
+xsp sp_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=21 l=4 ad=6.09 as=6.09 pd=25.64 ps=25.64 nf=7
+xsp_casc s_p ib_core sp_d avdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=32.64 ps=32.64 nf=7
+xsn sn_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=21 l=4 ad=6.09 as=6.09 pd=25.64 ps=25.64 nf=7
+xsn_casc s_n ib_core sn_d avdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=32.64 ps=32.64 nf=7
+* 55 units into c_p and 7 into the cosine cell's c_n level shift. Their difference is gamma I0.
+* The complement mirrors run about 1.5 uA short at the output levels, so the constants sum to
+* two units less than the sine side.
+xcp cp_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=165 l=4 ad=47.85 as=47.85 pd=197.48 ps=197.48 nf=55
+xcp_casc c_p ib_core cp_d avdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 ad=63.80 as=63.80 pd=252.48 ps=252.48 nf=55
+xcn cn_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=21 l=4 ad=6.09 as=6.09 pd=25.64 ps=25.64 nf=7
+xcn_casc i_cos6 ib_core cn_d avdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=32.64 ps=32.64 nf=7
 * 7 units, I_r, which keeps square B near 0.1 V of overdrive at code 127 at tt
 xrep rep_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=21 l=4 ad=6.09 as=6.09 pd=25.64 ps=25.64 nf=7
 xrep_casc i_cos1 ib_core rep_d avdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=32.64 ps=32.64 nf=7
@@ -58,14 +58,14 @@ xrep_casc i_cos1 ib_core rep_d avdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12
 * The shunts take whatever the replica, square and copy leave, so the feeds set only the loop
 * speed. Each feed covers its follower's largest draw at tt and leaves the shunt about 8 uA
 * (main) or 4 uA (dense).
-xfeed_a fa_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=201 l=4 ad=58.29 as=58.29 pd=240.44 ps=240.44 nf=67
-xfeed_a_casc i_cos2 ib_core fa_d avdd sky130_fd_pr__pfet_01v8_lvt w=268 l=1 ad=77.72 as=77.72 pd=307.44 ps=307.44 nf=67
-xfeed_b fb_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=99 l=4 ad=28.71 as=28.71 pd=118.72 ps=118.72 nf=33
-xfeed_b_casc i_cos3 ib_core fb_d avdd sky130_fd_pr__pfet_01v8_lvt w=132 l=1 ad=38.28 as=38.28 pd=151.72 ps=151.72 nf=33
-xfeed_a2 fa2_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=141 l=4 ad=40.89 as=40.89 pd=168.84 ps=168.84 nf=47
-xfeed_a2_casc i_cos4 ib_core fa2_d avdd sky130_fd_pr__pfet_01v8_lvt w=188 l=1 ad=54.52 as=54.52 pd=215.84 ps=215.84 nf=47
-xfeed_b2 fb2_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=81 l=4 ad=23.49 as=23.49 pd=97.24 ps=97.24 nf=27
-xfeed_b2_casc i_cos5 ib_core fb2_d avdd sky130_fd_pr__pfet_01v8_lvt w=108 l=1 ad=31.32 as=31.32 pd=124.24 ps=124.24 nf=27
+xfeed_a fa_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=177 l=4 ad=51.33 as=51.33 pd=211.80 ps=211.80 nf=59
+xfeed_a_casc i_cos2 ib_core fa_d avdd sky130_fd_pr__pfet_01v8_lvt w=236 l=1 ad=68.44 as=68.44 pd=270.80 ps=270.80 nf=59
+xfeed_b fb_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.10 as=26.10 pd=107.98 ps=107.98 nf=30
+xfeed_b_casc i_cos3 ib_core fb_d avdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.80 as=34.80 pd=137.98 ps=137.98 nf=30
+xfeed_a2 fa2_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=123 l=4 ad=35.67 as=35.67 pd=147.36 ps=147.36 nf=41
+xfeed_a2_casc i_cos4 ib_core fa2_d avdd sky130_fd_pr__pfet_01v8_lvt w=164 l=1 ad=47.56 as=47.56 pd=188.36 ps=188.36 nf=41
+xfeed_b2 fb2_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=86.50 ps=86.50 nf=24
+xfeed_b2_casc i_cos5 ib_core fb2_d avdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=110.50 ps=110.50 nf=24
 
 * SINE PAIR
 * W/L 6.2 fits beta = 1.2204 against the tail, 368 um^2 for 0.8 mV offset sigma

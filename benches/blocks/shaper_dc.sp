@@ -4,8 +4,8 @@ shaper DC transfer and fitted parameters
 .include $ROOT/benches/blocks/shaper_fixture.spice
 
 * SHAPERS
-x1 avdd 0 en ib_core tri ref_s s_p s_n c_p c_n i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 rebquad_sine
-x2 avdd 0 en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_c c_p c_n rebquad_cosine
+x1 avdd 0 en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 rebquad_sine
+x2 avdd 0 en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 tri ref_c c_p c_n rebquad_cosine
 
 .control
 set num_threads=1

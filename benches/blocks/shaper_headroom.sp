@@ -9,8 +9,8 @@ shaper overdrive and saturation margin at both ends of the triangle
 * SHAPERS
 * Built from the cells' schematic cores, whose device names the probes need. The cores are
 * the cells' own, with every loop closed, and the extraction adds capacitance only.
-xsine avdd 0 en ib_core tri ref_s s_p s_n c_p c_n i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 bank_g bank_g rebquad_sine_core
-xcosine avdd 0 en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_c c_p c_n
+xsine avdd 0 en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 bank_g bank_g rebquad_sine_core
+xcosine avdd 0 en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 tri ref_c c_p c_n
 + drain_a drain_a drain_b drain_b drain_a2 drain_a2 drain_b2 drain_b2 rebquad_cosine_core
 
 .control

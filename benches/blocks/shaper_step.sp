@@ -45,8 +45,8 @@ xreference avdd 0 en ib_dac ib_core rebquad_reference
 xdac avdd 0 en d0 d1 d2 d3 d4 d5 d6 ib_dac tri ref_s ref_c rebquad_dac
 
 * SHAPERS
-x1 avdd 0 en ib_core tri ref_s s_p s_n c_p c_n i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 rebquad_sine
-x2 avdd 0 en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_c c_p c_n rebquad_cosine
+x1 avdd 0 en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 rebquad_sine
+x2 avdd 0 en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 tri ref_c c_p c_n rebquad_cosine
 
 * LOADS
 * The combiner's 2/0.15 switch in triode and 8.3 kohm load on every output. The next-stage
