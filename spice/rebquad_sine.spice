@@ -56,14 +56,14 @@ xrep_casc i_cos1 ib_core rep_d avdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12
 
 * FOLLOWER FEEDS
 * The shunts take whatever the replica, square and copy leave, so the feeds set only the loop
-* speed. Each feed covers its follower's largest draw at tt and leaves the shunt about 8 uA
-* (main) or 4 uA (dense).
-xfeed_a fa_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=177 l=4 ad=51.33 as=51.33 pd=211.80 ps=211.80 nf=59
-xfeed_a_casc i_cos2 ib_core fa_d avdd sky130_fd_pr__pfet_01v8_lvt w=236 l=1 ad=68.44 as=68.44 pd=270.80 ps=270.80 nf=59
-xfeed_b fb_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.10 as=26.10 pd=107.98 ps=107.98 nf=30
-xfeed_b_casc i_cos3 ib_core fb_d avdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.80 as=34.80 pd=137.98 ps=137.98 nf=30
-xfeed_a2 fa2_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=123 l=4 ad=35.67 as=35.67 pd=147.36 ps=147.36 nf=41
-xfeed_a2_casc i_cos4 ib_core fa2_d avdd sky130_fd_pr__pfet_01v8_lvt w=164 l=1 ad=47.56 as=47.56 pd=188.36 ps=188.36 nf=41
+* speed. Each feed covers its follower's largest draw at tt and leaves the shunt about 7 uA
+* (main) or 3 uA (dense).
+xfeed_a fa_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=171 l=4 ad=49.59 as=49.59 pd=204.64 ps=204.64 nf=57
+xfeed_a_casc i_cos2 ib_core fa_d avdd sky130_fd_pr__pfet_01v8_lvt w=228 l=1 ad=66.12 as=66.12 pd=261.64 ps=261.64 nf=57
+xfeed_b fb_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=84 l=4 ad=24.36 as=24.36 pd=100.82 ps=100.82 nf=28
+xfeed_b_casc i_cos3 ib_core fb_d avdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1 ad=32.48 as=32.48 pd=128.82 ps=128.82 nf=28
+xfeed_a2 fa2_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.80 as=34.80 pd=143.78 ps=143.78 nf=40
+xfeed_a2_casc i_cos4 ib_core fa2_d avdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.40 as=46.40 pd=183.78 ps=183.78 nf=40
 xfeed_b2 fb2_d bank_g bank_rail avdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=86.50 ps=86.50 nf=24
 xfeed_b2_casc i_cos5 ib_core fb2_d avdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=110.50 ps=110.50 nf=24
 
