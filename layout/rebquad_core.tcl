@@ -383,13 +383,15 @@ proc centroid_pattern {counts rows cols} {
     return $result
 }
 
-# one row of unit devices from a pattern row; kinds maps a group to {gate left right}
-proc unit_devices {prefix model w l groups kinds dummy} {
+# One row of unit devices from a pattern row. kinds maps a group to {gate left right}, and
+# widths gives a group a width of its own in place of w.
+proc unit_devices {prefix model w l groups kinds dummy {widths {}}} {
     set devices {}
     set index 0
     foreach group [concat dummy $groups dummy] {
         if {$group eq "dummy"} {set nets $dummy} else {set nets [dict get $kinds $group]}
-        lappend devices [list $prefix$index $model $w $l {*}$nets]
+        set width [expr {[dict exists $widths $group] ? [dict get $widths $group] : $w}]
+        lappend devices [list $prefix$index $model $width $l {*}$nets]
         incr index
     }
     return $devices
@@ -719,27 +721,27 @@ proc bank_array {y prefix groups gate source w l cols arrangement} {
 
 # bias bank: group, mirror drain, cascode drain, units
 set bank_groups {
-    sp      sp_d    s_p     19
-    sn      sn_d    s_n     19
+    sp      sp_d    s_p     7
+    sn      sn_d    s_n     7
     tail    tail_d  common  50
-    cp      cp_d    c_p     67
-    cn      cn_d    c_n     19
+    cp      cp_d    c_p     55
+    cn      cn_d    i_cos6  7
     diode   bank_d  bank_g  16
     rep     rep_d   i_cos1  7
-    feed_a  fa_d    i_cos2  67
-    feed_b  fb_d    i_cos3  33
-    feed_a2 fa2_d   i_cos4  47
-    feed_b2 fb2_d   i_cos5  27
+    feed_a  fa_d    i_cos2  59
+    feed_b  fb_d    i_cos3  30
+    feed_a2 fa2_d   i_cos4  41
+    feed_b2 fb2_d   i_cos5  24
 }
 set bank_unit {3 4}       ;# w l of a mirror unit
 set cascode_unit {4 1}
 set bank_columns 32
-set cascode_columns 75
+set cascode_columns 76    ;# four rows for the 303 units
 
 proc sine {} {
     global bank_groups bank_unit cascode_unit bank_columns cascode_columns
     set ::riser_nets {avdd avss en en_b bank_g bank_rail bank_d tail_d sp_d sn_d cp_d cn_d rep_d
-        fa_d fb_d fa2_d fb2_d ib_core common c_p c_n i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_s
+        fa_d fb_d fa2_d fb2_d ib_core common c_p i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 tri ref_s
         s_p s_n}
     new_cell rebquad_sine
     set nfet sky130_fd_pr__nfet_01v8
@@ -779,22 +781,24 @@ proc sine {} {
     stack_rows $y [list [list $pair {ref_s tri common} {s_p s_n} n common]]
 
     cell_ring
-    finish_routing {avdd avss en ib_core tri ref_s s_p s_n c_p c_n i_cos1 i_cos2 i_cos3 i_cos4
-        i_cos5}
+    finish_routing {avdd avss en ib_core tri ref_s s_p s_n c_p i_cos1 i_cos2 i_cos3 i_cos4 i_cos5
+        i_cos6}
     write_cell rebquad_sine
 }
 
 # COSINE SHAPER
 
 # main followers A and B
-set follower_w 7.06     ;# finger of the replica, square and copy
+set follower_w 7.34     ;# finger of the replica and square
+set follower_copy_w 3.67
 set follower_l 4
 set follower_nf 1       ;# fingers a device, one or even
 set sink_w 16           ;# also the replica sink diode
 set miller_side 8
 
 # dense followers A2 and B2
-set dense_w 1.765
+set dense_w 1.835
+set dense_copy_w 0.92
 set dense_l 4
 set dense_nf 1
 set dense_sink_w 16.8
@@ -804,14 +808,17 @@ set dense_miller_side 6.5
 set sink_l 4
 set shunt_w 10
 set shunt_l 0.5
-set mirror_w 10         ;# complement mirror finger
+set mirror_w 10         ;# diode in one finger, output in two
 set mirror_l 2
-set mirror_nf 2         ;# fingers a device, even
+
+# c_n level shift
+set level_w 1
+set level_l 48
 
 # source, drain, replica gate, square gate, square drain, copy drain
 set follower_nets {
-    a  {i_cos2 drain_a  tri   ref_c c_n copy}
-    b  {i_cos3 drain_b  ref_c tri   c_n copy}
+    a  {i_cos2 drain_a  tri   ref_c i_cos6 copy}
+    b  {i_cos3 drain_b  ref_c tri   i_cos6 copy}
     a2 {i_cos4 drain_a2 tri   ref_c c_p copy2}
     b2 {i_cos5 drain_b2 ref_c tri   c_p copy2}
 }
@@ -845,6 +852,29 @@ proc mim_column {y x caps} {
     return $y
 }
 
+# Vertical res_high_po with its lower end at y. Each head leaves on metal4 to its net's
+# riser, as the MIM plates do, so that it can cross the rows to its left.
+proc level_resistor {name w l x y bottom top} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $w l $l wmax $w \
+        guard 0]
+    set head [expr {($l - 0.16) / 2.0 + 1.08}]
+    set yc [expr {$y + $head + 1.08}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${yc}um
+    identify $name
+
+    foreach net [list $bottom $top] y_head [list [expr {$yc - $head}] [expr {$yc + $head}]] {
+        via1 $x $y_head
+        via2 $x $y_head
+        via3 $x $y_head
+        set xr [riser_x $net]
+        rect m4 [expr {$xr - 0.3}] [expr {$y_head - 0.3}] $x [expr {$y_head + 0.3}]
+        via3 $xr $y_head
+        lappend ::extra_span($net) $y_head
+    }
+    return [expr {$yc + $head + 1.08}]
+}
+
 # islands of one follower pair, A B B A once for every two fingers
 proc island_sequence {first second nf} {
     if {$nf < 1 || ($nf > 1 && $nf % 2)} {error "follower fingers must be one or even, not $nf"}
@@ -853,14 +883,16 @@ proc island_sequence {first second nf} {
 }
 
 # Follower islands, each an n-well on its own follower's source with one finger of the
-# replica, square and copy between dummies. The main pair's islands sit in the middle of
-# the stack and the dense pair's split around them, so both pairs share the stack's centre.
-# Islands in the upper half take the mirrored order c s r. With one finger a device the
-# stack is A2 A B B2, the two squares of a pair one above the other and the replicas and
-# copies crossed. A substrate ring on avss runs around every island. Its left side is on li
-# alone because the rails' metal1 straps to the risers cross it.
+# replica, square and half-width copy between dummies of the square's width. The main pair's
+# islands sit in the middle of the stack and the dense pair's split around them, so both pairs
+# share the stack's centre. Islands in the upper half take the mirrored order c s r, so each
+# copy stays beside its square. With one finger a device the stack is A2 A B B2, the two
+# squares of a pair one above the other and the replicas and copies crossed. A substrate ring
+# on avss runs around every island. Its left side is on li alone because the rails' metal1
+# straps to the risers cross it.
 proc follower_islands {y} {
-    global rails follower_nets follower_w follower_l follower_nf dense_w dense_l dense_nf
+    global rails follower_nets follower_w follower_copy_w follower_l follower_nf dense_w \
+        dense_copy_w dense_l dense_nf
     set main [island_sequence a b $follower_nf]
     set dense [island_sequence a2 b2 $dense_nf]
     set half [expr {[llength $dense] / 2}]
@@ -871,12 +903,16 @@ proc follower_islands {y} {
     set index 0
     foreach side $islands {
         lassign [dict get $follower_nets $side] source drain replica square out copy
-        if {$side in {a b}} {set w $follower_w; set l $follower_l} else {set w $dense_w; set l $dense_l}
+        if {$side in {a b}} {
+            set w $follower_w; set copy_w $follower_copy_w; set l $follower_l
+        } else {
+            set w $dense_w; set copy_w $dense_copy_w; set l $dense_l
+        }
         set order [expr {$index < [llength $islands] / 2 ? {r s c} : {c s r}}]
         set kinds [list r [list $replica $drain $source] s [list $square $out $source] \
             c [list $square $copy $source]]
         set devices [unit_devices xfollower_$side${index}_ sky130_fd_pr__pfet_01v8_lvt $w $l \
-            $order $kinds [list $source $source $source]]
+            $order $kinds [list $source $source $source] [list c $copy_w]]
         lassign [row $y $devices [list tri ref_c $source] [list $drain $out $copy] n $source] \
             well_top row_width
         set width [expr {max($width, $row_width)}]
@@ -897,9 +933,9 @@ proc follower_islands {y} {
 }
 
 proc cosine {} {
-    global sink_w sink_l dense_sink_w shunt_w shunt_l mirror_w mirror_l mirror_nf \
-        miller_side dense_miller_side
-    set ::riser_nets {avdd avss en en_b i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 drain_a drain_b
+    global sink_w sink_l dense_sink_w shunt_w shunt_l mirror_w mirror_l miller_side \
+        dense_miller_side level_w level_l
+    set ::riser_nets {avdd avss en en_b i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 drain_a drain_b
         drain_a2 drain_b2 copy copy2 tri ref_c c_p c_n}
     new_cell rebquad_cosine
     set nfet sky130_fd_pr__nfet_01v8
@@ -916,13 +952,10 @@ proc cosine {} {
         [list xsink_b2 $nfet $dense_sink_w $sink_l i_cos1 drain_b2 avss] \
         [list xsink_dummy1 $nfet $sink_w $sink_l avss avss avss]]
 
-    # both complement mirrors in one row, each diode and output about the row's centre
-    if {$mirror_nf < 2 || $mirror_nf % 2} {error "mirror fingers must be even, not $mirror_nf"}
-    set half {}
-    for {set i 0} {$i < $mirror_nf / 2} {incr i} {lappend half diode out diode2 out2}
-    set mirrors [unit_devices xcopy_ $nfet $mirror_w $mirror_l [concat $half [lreverse $half]] \
+    # both complement mirrors in one row, each diode between its output's two fingers
+    set mirrors [unit_devices xcopy_ $nfet $mirror_w $mirror_l {out diode out out2 diode2 out2} \
         {diode {copy copy avss} out {copy c_p avss} diode2 {copy2 copy2 avss}
-            out2 {copy2 c_n avss}} {avss avss avss}]
+            out2 {copy2 i_cos6 avss}} {avss avss avss}]
 
     set shunts [list \
         [list xshunt_a2 $nlvt $shunt_w $shunt_l drain_a2 i_cos4 avss] \
@@ -936,13 +969,26 @@ proc cosine {} {
         lappend logic [list xclamp_$name $nfet 1 0.15 en_b $net avss]
     }
 
-    set y [stack_rows 0.0 [list \
-        [list $sinks {i_cos1 avss} {drain_a2 drain_a drain_b drain_b2 i_cos1} p avss 1] \
-        [list $mirrors {copy copy2 avss} {copy c_p copy2 c_n} p avss] \
-        [list $shunts {drain_a2 drain_a drain_b drain_b2} {i_cos4 i_cos2 i_cos3 i_cos5} p avss] \
-        [list $logic {en en_b} {en_b i_cos1 drain_a drain_b drain_a2 drain_b2 i_cos2 i_cos3
-            i_cos4 i_cos5 copy copy2} p avss] \
-        [list [list [list xinvp $pfet 1 0.15 en en_b avdd]] {en} {en_b} n avdd]]]
+    set y_mirrors [stack_rows 0.0 [list \
+        [list $sinks {i_cos1 avss} {drain_a2 drain_a drain_b drain_b2 i_cos1} p avss 1]]]
+    set y $y_mirrors
+    set width 0.0
+    foreach spec [list \
+            [list $mirrors {copy copy2 avss} {copy c_p copy2 i_cos6} p avss] \
+            [list $shunts {drain_a2 drain_a drain_b drain_b2} {i_cos4 i_cos2 i_cos3 i_cos5} p \
+                avss] \
+            [list $logic {en en_b} {en_b i_cos1 drain_a drain_b drain_a2 drain_b2 i_cos2 i_cos3
+                i_cos4 i_cos5 copy copy2} p avss] \
+            [list [list [list xinvp $pfet 1 0.15 en en_b avdd]] {en} {en_b} n avdd]] {
+        lassign [row $y {*}$spec] top row_width
+        set width [expr {max($width, $row_width)}]
+        set y [expr {$top + 2.0}]
+    }
+
+    # level shift in the free space right of the mirrors
+    set level_top [level_resistor xlevel $level_w $level_l [expr {$width + 2.0}] $y_mirrors \
+        i_cos6 c_n]
+    set y [expr {max($y, $level_top + 2.0)}]
 
     # every finger keeps the schematic's width, because a narrower one shifts Vth and delta
     lassign [follower_islands $y] y_top x_islands
@@ -954,7 +1000,7 @@ proc cosine {} {
         [list xcomp_b2 drain_b2 i_cos5 $dense_miller_side]]
 
     cell_ring
-    finish_routing {avdd avss en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 tri ref_c c_p c_n}
+    finish_routing {avdd avss en i_cos1 i_cos2 i_cos3 i_cos4 i_cos5 i_cos6 tri ref_c c_p c_n}
     write_cell rebquad_cosine
 }
 
