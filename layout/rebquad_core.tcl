@@ -728,9 +728,9 @@ set bank_groups {
     cn      cn_d    i_cos6  7
     diode   bank_d  bank_g  16
     rep     rep_d   i_cos1  7
-    feed_a  fa_d    i_cos2  59
-    feed_b  fb_d    i_cos3  30
-    feed_a2 fa2_d   i_cos4  41
+    feed_a  fa_d    i_cos2  57
+    feed_b  fb_d    i_cos3  28
+    feed_a2 fa2_d   i_cos4  40
     feed_b2 fb2_d   i_cos5  24
 }
 set bank_unit {3 4}       ;# w l of a mirror unit

@@ -7,91 +7,91 @@ outside CI. Every figure is as the bench printed it.
 ## ss_cold_1v98 (ss, 1.98 V, -40 C, high R and C)
 
 - `signoff sim benches/design.toml reference_dc --corner ss_cold_1v98 --samples 0`
-  i_off_na=0.10304, i_core_peak=2.4536e-05, i_dac=7.5262e-06, i_core=7.5262e-06, i_copy=7.5355e-06, i_peak=8.1774e-05, ton=1.0012e-06, tcore=1.8866e-06, tcopy=1.9698e-06, tboost=1.243e-06, i_ref=1.5479e-05, i_dac_ua=7.5262, i_core_ua=7.5262, boost_ratio=10.865, core_peak_ratio=3.2601, boost_ns=241.73, ref_start_us=0.88536, line_start_us=0.96859, i_ref_ua=15.479
+  i_off_na=0.1065, i_core_peak=8.0832e-05, i_dac=7.5262e-06, i_core=7.5262e-06, i_copy=7.5355e-06, i_peak=7.9558e-05, ton=1.0012e-06, tcore=1.891e-06, tcopy=2.132e-06, tboost=1.2456e-06, i_ref=1.5479e-05, i_dac_ua=7.5262, i_core_ua=7.5262, boost_ratio=10.571, core_peak_ratio=10.74, boost_ns=244.32, ref_start_us=0.88973, line_start_us=1.1308, i_ref_ua=15.479
 
 - `signoff sim benches/design.toml dac_step --corner ss_cold_1v98 --samples 0`
-  v_x=0.47632, offset_lsb=-0.041258, inl_max_lsb=0.034874, dnl_max_lsb=0.069511, v_ref_c=0.23801, phi_ratio=0.012187, i_supply_ua=112.26, v0=0.11801, v1=0.12, t1=1.0513e-07, t2=1.0893e-07, v31=0.11997, tau_tri_ns=3.8031, residue_lsb=-0.012062
+  v_x=0.47632, offset_lsb=-0.041257, inl_max_lsb=0.034875, dnl_max_lsb=0.069511, v_ref_c=0.23801, phi_ratio=0.03123, i_supply_ua=112.26, v0=0.11801, v1=0.12, t1=1.0499e-07, t2=1.0828e-07, v31=0.11997, tau_tri_ns=3.2872, residue_lsb=-0.015077
 
 - `signoff sim benches/design.toml shaper_headroom --corner ss_cold_1v98 --samples 0`
-  ov_pair_p_c0_v=0.23588, sat_pair_p_c0_v=0.76079, ov_pair_n_c0_v=0.2352, sat_pair_n_c0_v=0.76191, ov_replica_a_c0_v=0.24204, sat_replica_a_c0_v=0.25594, ov_replica_b_c0_v=0.24149, sat_replica_b_c0_v=0.2881, ov_square_a_c0_v=0.24707, sat_square_a_c0_v=0.84585, ov_square_b_c0_v=0.23645, sat_square_b_c0_v=0.84762, ov_copy_a_c0_v=0.24707, sat_copy_a_c0_v=0.23893, ov_copy_b_c0_v=0.23646, sat_copy_b_c0_v=0.2407, ov_shunt_a_c0_v=0.04203, sat_shunt_a_c0_v=1.0123, ov_shunt_b_c0_v=0.0047732, sat_shunt_b_c0_v=1.024, ov_sink_a_c0_v=0.026365, sat_sink_a_c0_v=0.57797, ov_sink_b_c0_v=0.026365, sat_sink_b_c0_v=0.54061, ov_feed_a_c0_v=0.14777, sat_feed_a_c0_v=0.05236, ov_feed_a_casc_c0_v=-0.0021115, sat_feed_a_casc_c0_v=0.64444, ov_feed_b_c0_v=0.14775, sat_feed_b_c0_v=0.052421 and 51 more
+  ov_pair_p_c0_v=0.23583, sat_pair_p_c0_v=0.77674, ov_pair_n_c0_v=0.23516, sat_pair_n_c0_v=0.77786, ov_replica_a_c0_v=0.23219, sat_replica_a_c0_v=0.28599, ov_square_a_c0_v=0.24402, sat_square_a_c0_v=0.79532, ov_copy_a_c0_v=0.26229, sat_copy_a_c0_v=0.22095, ov_replica_b_c0_v=0.23148, sat_replica_b_c0_v=0.32725, ov_square_b_c0_v=0.21963, sat_square_b_c0_v=0.79982, ov_copy_b_c0_v=0.2379, sat_copy_b_c0_v=0.22524, ov_replica_a2_c0_v=0.48147, sat_replica_a2_c0_v=0.36256, ov_square_a2_c0_v=0.49328, sat_square_a2_c0_v=0.69041, ov_copy_a2_c0_v=0.50272, sat_copy_a2_c0_v=0.26143, ov_replica_b2_c0_v=0.4804, sat_replica_b2_c0_v=0.39948, ov_square_b2_c0_v=0.46857, sat_square_b2_c0_v=0.6957, ov_copy_b2_c0_v=0.47802, sat_copy_b2_c0_v=0.26683, ov_shunt_a_c0_v=0.023732, sat_shunt_a_c0_v=1.0292 and 123 more
 
 - `signoff sim benches/design.toml combiner_tran --corner ss_cold_1v98 --samples 0`
   sin_diff_mv_0=159.82, cos_diff_mv_0=319.63, sin_diff_mv_1=319.22, cos_diff_mv_1=160.22, sin_diff_mv_2=319.62, cos_diff_mv_2=-159.06, sin_diff_mv_3=160.16, cos_diff_mv_3=-319.28, sin_diff_mv_4=-159.05, cos_diff_mv_4=-319.62, sin_diff_mv_5=-319.22, cos_diff_mv_5=-160.22, sin_diff_mv_6=-319.62, cos_diff_mv_6=159.12, sin_diff_mv_7=-160.16, cos_diff_mv_7=319.28, load_kohm=9.1252, routing_errors=0, residue_pct=4.4512, load_tau_ns=8.9659, residue_pole_pct=3.1507, edge_delay_ns=1.302, edge_delay_spread_ns=2.896, drain_glitch_mv=3.3235, drain_lift_mv=19.38, driver_current_ua=1.4716, off_current_na=0.053084
 
 - `signoff sim benches/design.toml stability --corner ss_cold_1v98 --samples 0`
-  loop_gain_a_db_code0=54.197, ugf_a_code0=1.0049e+08, phase_ugf_a_code0=-98.309, ugf_a_mhz_code0=100.49, phase_margin_a_deg_code0=81.691, loop_gain_b_db_code0=50.175, ugf_b_code0=6.9125e+07, phase_ugf_b_code0=-103, ugf_b_mhz_code0=69.125, phase_margin_b_deg_code0=77.001, loop_gain_a_db_code127=47.622, ugf_a_code127=5.8679e+07, phase_ugf_a_code127=-92.309, ugf_a_mhz_code127=58.679, phase_margin_a_deg_code127=87.691, loop_gain_b_db_code127=58.91, ugf_b_code127=9.5795e+07, phase_ugf_b_code127=-107.71, ugf_b_mhz_code127=95.795, phase_margin_b_deg_code127=72.287, loop_gain_bank_db=25.451, ugf_bank=9.1221e+05, phase_ugf_bank=-93.051, ugf_bank_mhz=0.91221, phase_margin_bank_deg=86.949, reference_loop_gain_db=-4.588, reference_loop_peak_db=-4.588, phase_margin_min_deg=72.287
+  loop_gain_a_db_code0=51.167, ugf_a_code0=8.5476e+07, phase_ugf_a_code0=-97.444, ugf_a_mhz_code0=85.476, phase_margin_a_deg_code0=82.556, loop_gain_b_db_code0=43.739, ugf_b_code0=4.1976e+07, phase_ugf_b_code0=-105.92, ugf_b_mhz_code0=41.976, phase_margin_b_deg_code0=74.078, loop_gain_a2_db_code0=47.568, ugf_a2_code0=1.129e+08, phase_ugf_a2_code0=-90.895, ugf_a2_mhz_code0=112.9, phase_margin_a2_deg_code0=89.105, loop_gain_b2_db_code0=39.225, ugf_b2_code0=4.5924e+07, phase_ugf_b2_code0=-90.657, ugf_b2_mhz_code0=45.924, phase_margin_b2_deg_code0=89.343, loop_gain_a_db_code127=39.842, ugf_a_code127=2.9827e+07, phase_ugf_a_code127=-91.316, ugf_a_mhz_code127=29.827, phase_margin_a_deg_code127=88.684, loop_gain_b_db_code127=54.214, ugf_b_code127=7.0422e+07, phase_ugf_b_code127=-112.18, ugf_b_mhz_code127=70.422, phase_margin_b_deg_code127=67.815 and 18 more
 
 - `signoff sim benches/design.toml ramp --corner ss_cold_1v98 --samples 0`
-  ramp_level=0.17881, ramp_settled=9.419e-06, ref_start_us=0, dip_level=0.17881, dip_settled=3.3602e-05, dip_start_us=1.6017, level_change_pct=0
+  ramp_level=0.17881, ramp_settled=9.4305e-06, ref_start_us=0, dip_level=0.17881, dip_settled=3.359e-05, dip_start_us=1.5897, level_change_pct=0
 
 - `signoff sim benches/design.toml whole --corner ss_cold_1v98 --samples 0`
-  avdd_current=-0.00022733, avdd_voltage=1.98, avdd_power_uw=450.12, sine_sfdr_dbc=47.691, peak_ratio=0.83653, phase_error_deg=8.9144e-05, amplitude_mismatch_pct=0.0074053, clip_pct=0.3973, sine_thd_pct=1.0861, sine_spur_order=9, sine_peak_mv=211.14, settle_error_pct=0.00081027, cm_step_mv=4.7986, wake_peak_ratio=1.2621, ref_start_us=1.75, tri_tau_ns=3.016
+  avdd_current=-0.0002418, avdd_voltage=1.98, avdd_power_uw=478.77, sine_sfdr_dbc=41.844, peak_ratio=0.82206, phase_error_deg=2.2833e-05, amplitude_mismatch_pct=0.0058731, sine_thd_pct=1.4013, sine_spur_order=3, sine_peak_mv=207.49, clip_pct=0.5618, settle_error_pct=0.0012094, cm_step_mv=4.3786, wake_peak_ratio=1.1612, ref_start_us=1.75, tri_tau_ns=3.2738
 
 ## ff_hot_1v62 (ff, 1.62 V, 85 C, low R and C)
 
 - `signoff sim benches/design.toml reference_dc --corner ff_hot_1v62 --samples 0`
-  i_off_na=26.488, i_core_peak=1.5379e-05, i_dac=1.2579e-05, i_core=1.2579e-05, i_copy=1.2562e-05, i_peak=5.467e-05, ton=1.0012e-06, tcore=1.5239e-06, tcopy=1.9963e-06, tboost=1.3165e-06, i_ref=2.5407e-05, i_dac_ua=12.579, i_core_ua=12.579, boost_ratio=4.346, core_peak_ratio=1.2225, boost_ns=315.33, ref_start_us=0.5227, line_start_us=0.99509, i_ref_ua=25.407
+  i_off_na=26.526, i_core_peak=5.5566e-05, i_dac=1.2579e-05, i_core=1.2579e-05, i_copy=1.2562e-05, i_peak=5.4044e-05, ton=1.0012e-06, tcore=1.4959e-06, tcopy=1.8253e-06, tboost=1.3202e-06, i_ref=2.5407e-05, i_dac_ua=12.579, i_core_ua=12.579, boost_ratio=4.2962, core_peak_ratio=4.4172, boost_ns=319.01, ref_start_us=0.49473, line_start_us=0.82416, i_ref_ua=25.407
 
 - `signoff sim benches/design.toml dac_step --corner ff_hot_1v62 --samples 0`
-  v_x=0.4866, offset_lsb=0.030762, inl_max_lsb=0.024783, dnl_max_lsb=0.046001, v_ref_c=0.24342, phi_ratio=0.012201, i_supply_ua=112.3, v0=0.12081, v1=0.12262, t1=1.1084e-07, t2=1.1531e-07, v31=0.12257, tau_tri_ns=4.4759, residue_lsb=-0.025648
+  v_x=0.4866, offset_lsb=0.030898, inl_max_lsb=0.024857, dnl_max_lsb=0.045996, v_ref_c=0.24342, phi_ratio=0.031266, i_supply_ua=112.3, v0=0.1208, v1=0.12262, t1=1.1063e-07, t2=1.1558e-07, v31=0.12255, tau_tri_ns=4.9437, residue_lsb=-0.035356
 
 - `signoff sim benches/design.toml shaper_headroom --corner ff_hot_1v62 --samples 0`
-  ov_pair_p_c0_v=0.45816, sat_pair_p_c0_v=0.45377, ov_pair_n_c0_v=0.45695, sat_pair_n_c0_v=0.45561, ov_replica_a_c0_v=0.45933, sat_replica_a_c0_v=0.080734, ov_replica_b_c0_v=0.45726, sat_replica_b_c0_v=0.12498, ov_square_a_c0_v=0.46797, sat_square_a_c0_v=0.5772, ov_square_b_c0_v=0.44861, sat_square_b_c0_v=0.58079, ov_copy_a_c0_v=0.46798, sat_copy_a_c0_v=0.075195, ov_copy_b_c0_v=0.44861, sat_copy_b_c0_v=0.078791, ov_shunt_a_c0_v=0.12439, sat_shunt_a_c0_v=0.87394, ov_shunt_b_c0_v=0.071117, sat_shunt_b_c0_v=0.89604, ov_sink_a_c0_v=0.10705, sat_sink_a_c0_v=0.45576, ov_sink_b_c0_v=0.10705, sat_sink_b_c0_v=0.40231, ov_feed_a_c0_v=0.28005, sat_feed_a_c0_v=0.071668, ov_feed_a_casc_c0_v=0.064411, sat_feed_a_casc_c0_v=0.16667, ov_feed_b_c0_v=0.28008, sat_feed_b_c0_v=0.071982 and 51 more
+  ov_pair_p_c0_v=0.45805, sat_pair_p_c0_v=0.47802, ov_pair_n_c0_v=0.45684, sat_pair_n_c0_v=0.47986, ov_replica_a_c0_v=0.44233, sat_replica_a_c0_v=0.12016, ov_square_a_c0_v=0.4626, sat_square_a_c0_v=0.51483, ov_copy_a_c0_v=0.48186, sat_copy_a_c0_v=0.051459, ov_replica_b_c0_v=0.44034, sat_replica_b_c0_v=0.17359, ov_square_b_c0_v=0.42006, sat_square_b_c0_v=0.5242, ov_copy_b_c0_v=0.43933, sat_copy_b_c0_v=0.060431, ov_replica_a2_c0_v=0.83048, sat_replica_a2_c0_v=0.24583, ov_square_a2_c0_v=0.85071, sat_square_a2_c0_v=0.35853, ov_copy_a2_c0_v=0.86797, sat_copy_a2_c0_v=0.10008, ov_replica_b2_c0_v=0.82828, sat_replica_b2_c0_v=0.29839, ov_square_b2_c0_v=0.80804, sat_square_b2_c0_v=0.36972, ov_copy_b2_c0_v=0.82531, sat_copy_b2_c0_v=0.11098, ov_shunt_a_c0_v=0.098287, sat_shunt_a_c0_v=0.89624 and 123 more
 
 - `signoff sim benches/design.toml combiner_tran --corner ff_hot_1v62 --samples 0`
   sin_diff_mv_0=136.66, cos_diff_mv_0=273.27, sin_diff_mv_1=273.26, cos_diff_mv_1=136.67, sin_diff_mv_2=273.27, cos_diff_mv_2=-136.63, sin_diff_mv_3=136.67, cos_diff_mv_3=-273.26, sin_diff_mv_4=-136.63, cos_diff_mv_4=-273.27, sin_diff_mv_5=-273.26, cos_diff_mv_5=-136.67, sin_diff_mv_6=-273.27, cos_diff_mv_6=136.63, sin_diff_mv_7=-136.67, cos_diff_mv_7=273.26, load_kohm=7.3283, routing_errors=0, residue_pct=0.85616, load_tau_ns=5.689, residue_pole_pct=0.43001, edge_delay_ns=3.2764, edge_delay_spread_ns=1.0685, drain_glitch_mv=3.7253, drain_lift_mv=32.395, driver_current_ua=1.2408, off_current_na=0.12921
 
 - `signoff sim benches/design.toml stability --corner ff_hot_1v62 --samples 0`
-  loop_gain_a_db_code0=46.045, ugf_a_code0=9.2408e+07, phase_ugf_a_code0=-109.43, ugf_a_mhz_code0=92.408, phase_margin_a_deg_code0=70.574, loop_gain_b_db_code0=45.038, ugf_b_code0=7.093e+07, phase_ugf_b_code0=-116.67, ugf_b_mhz_code0=70.93, phase_margin_b_deg_code0=63.329, loop_gain_a_db_code127=44.637, ugf_a_code127=3.1774e+07, phase_ugf_a_code127=-124.18, ugf_a_mhz_code127=31.774, phase_margin_a_deg_code127=55.817, loop_gain_b_db_code127=53.851, ugf_b_code127=9.0071e+07, phase_ugf_b_code127=-120.63, ugf_b_mhz_code127=90.071, phase_margin_b_deg_code127=59.368, loop_gain_bank_db=18.169, ugf_bank=8.3007e+05, phase_ugf_bank=-97.494, ugf_bank_mhz=0.83007, phase_margin_bank_deg=82.506, reference_loop_gain_db=-4.7882, reference_loop_peak_db=-4.7882, phase_margin_min_deg=55.817
+  FAILED: stability ff_hot_1v62: ngspice: Error: RHS "180 + phase_ugf_a2_code127" invalid, Error: RHS "ugf_a2_code127/1e6" invalid and 5 more; see build/signoff/design.sim.stability/spec/stability/ff_hot_1v62/run.log / Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2, rebquad_dac, rebquad_sine, rebquad_reference; runs in build/signoff/design.sim.stability/spec
 
 - `signoff sim benches/design.toml ramp --corner ff_hot_1v62 --samples 0`
-  ramp_level=0.3054, ramp_settled=9.7749e-06, ref_start_us=0, dip_level=0.3054, dip_settled=3.3269e-05, dip_start_us=1.2692, level_change_pct=0
+  ramp_level=0.3054, ramp_settled=9.7626e-06, ref_start_us=0, dip_level=0.3054, dip_settled=3.3261e-05, dip_start_us=1.2609, level_change_pct=0
 
 - `signoff sim benches/design.toml whole --corner ff_hot_1v62 --samples 0`
-  avdd_current=-0.00037778, avdd_voltage=1.62, avdd_power_uw=612.01, sine_sfdr_dbc=45.464, peak_ratio=1.0966, phase_error_deg=0.00018686, amplitude_mismatch_pct=0.00086812, clip_pct=-1.4619, sine_thd_pct=0.84057, sine_spur_order=5, sine_peak_mv=276.77, settle_error_pct=0.0022718, cm_step_mv=6.3356, wake_peak_ratio=1.0105, ref_start_us=1.625, tri_tau_ns=3.5397
+  avdd_current=-0.00038945, avdd_voltage=1.62, avdd_power_uw=630.91, sine_sfdr_dbc=25.359, peak_ratio=1.0609, phase_error_deg=-6.2675e-05, amplitude_mismatch_pct=-0.0002563, sine_thd_pct=7.5796, sine_spur_order=5, sine_peak_mv=267.78, clip_pct=0.37199, settle_error_pct=0.0090099, cm_step_mv=8.4298, wake_peak_ratio=0.99813, ref_start_us=1.625, tri_tau_ns=4.3786
 
 ## ss_cold_low_rc (ss, 1.62 V, -40 C, low R and C)
 
 - `signoff sim benches/design.toml reference_dc --corner ss_cold_low_rc --samples 0`
-  i_off_na=0.065034, i_core_peak=1.3817e-05, i_dac=1.0022e-05, i_core=1.0022e-05, i_copy=9.9868e-06, i_peak=2.7291e-05, ton=1.0015e-06, tcore=1.8582e-06, tcopy=1.9754e-06, tboost=1.4557e-06, i_ref=2.0361e-05, i_dac_ua=10.022, i_core_ua=10.022, boost_ratio=2.7232, core_peak_ratio=1.3787, boost_ns=454.27, ref_start_us=0.85672, line_start_us=0.97396, i_ref_ua=20.361
+  i_off_na=0.067716, i_core_peak=2.4056e-05, i_dac=1.0022e-05, i_core=1.0022e-05, i_copy=9.9868e-06, i_peak=2.3778e-05, ton=1.0015e-06, tcore=1.8637e-06, tcopy=1.9737e-06, tboost=1.4601e-06, i_ref=2.0361e-05, i_dac_ua=10.022, i_core_ua=10.022, boost_ratio=2.3727, core_peak_ratio=2.4004, boost_ns=458.68, ref_start_us=0.86223, line_start_us=0.9722, i_ref_ua=20.361
 
 - `signoff sim benches/design.toml dac_step --corner ss_cold_low_rc --samples 0`
-  v_x=0.38613, offset_lsb=-0.040764, inl_max_lsb=0.034802, dnl_max_lsb=0.069204, v_ref_c=0.19295, phi_ratio=0.012187, i_supply_ua=111.23, v0=0.095666, v1=0.097279, t1=1.0824e-07, t2=1.1105e-07, v31=0.097275, tau_tri_ns=2.8108, residue_lsb=-0.0025859
+  v_x=0.38613, offset_lsb=-0.040763, inl_max_lsb=0.034805, dnl_max_lsb=0.069204, v_ref_c=0.19295, phi_ratio=0.03123, i_supply_ua=111.23, v0=0.095666, v1=0.097279, t1=1.0772e-07, t2=1.103e-07, v31=0.097278, tau_tri_ns=2.5809, residue_lsb=-0.00062012
 
 - `signoff sim benches/design.toml shaper_headroom --corner ss_cold_low_rc --samples 0`
-  ov_pair_p_c0_v=0.27007, sat_pair_p_c0_v=0.7844, ov_pair_n_c0_v=0.26933, sat_pair_n_c0_v=0.78558, ov_replica_a_c0_v=0.27701, sat_replica_a_c0_v=0.26775, ov_replica_b_c0_v=0.27642, sat_replica_b_c0_v=0.30198, ov_square_a_c0_v=0.28248, sat_square_a_c0_v=0.87156, ov_square_b_c0_v=0.27094, sat_square_b_c0_v=0.8736, ov_copy_a_c0_v=0.28248, sat_copy_a_c0_v=0.25334, ov_copy_b_c0_v=0.27094, sat_copy_b_c0_v=0.25538, ov_shunt_a_c0_v=0.056885, sat_shunt_a_c0_v=1.0554, ov_shunt_b_c0_v=0.017133, sat_shunt_b_c0_v=1.0694, ov_sink_a_c0_v=0.038997, sat_sink_a_c0_v=0.58653, ov_sink_b_c0_v=0.038997, sat_sink_b_c0_v=0.54664, ov_feed_a_c0_v=0.17194, sat_feed_a_c0_v=0.044356, ov_feed_a_casc_c0_v=0.021514, sat_feed_a_casc_c0_v=0.20436, ov_feed_b_c0_v=0.17192, sat_feed_b_c0_v=0.044499 and 51 more
+  ov_pair_p_c0_v=0.27, sat_pair_p_c0_v=0.80122, ov_pair_n_c0_v=0.26926, sat_pair_n_c0_v=0.8024, ov_replica_a_c0_v=0.2662, sat_replica_a_c0_v=0.29912, ov_square_a_c0_v=0.27908, sat_square_a_c0_v=0.82033, ov_copy_a_c0_v=0.29734, sat_copy_a_c0_v=0.23504, ov_replica_b_c0_v=0.26545, sat_replica_b_c0_v=0.34209, ov_square_b_c0_v=0.25257, sat_square_b_c0_v=0.82551, ov_copy_b_c0_v=0.27083, sat_copy_b_c0_v=0.23996, ov_replica_a2_c0_v=0.54495, sat_replica_a2_c0_v=0.38734, ov_square_a2_c0_v=0.5578, sat_square_a2_c0_v=0.71482, ov_copy_a2_c0_v=0.56721, sat_copy_a2_c0_v=0.28098, ov_replica_b2_c0_v=0.54377, sat_replica_b2_c0_v=0.42685, ov_square_b2_c0_v=0.53091, sat_square_b2_c0_v=0.72084, ov_copy_b2_c0_v=0.54034, sat_copy_b2_c0_v=0.28706, ov_shunt_a_c0_v=0.037358, sat_shunt_a_c0_v=1.0734 and 123 more
 
 - `signoff sim benches/design.toml combiner_tran --corner ss_cold_low_rc --samples 0`
   sin_diff_mv_0=103.8, cos_diff_mv_0=207.59, sin_diff_mv_1=207.58, cos_diff_mv_1=103.81, sin_diff_mv_2=207.59, cos_diff_mv_2=-103.79, sin_diff_mv_3=103.81, cos_diff_mv_3=-207.58, sin_diff_mv_4=-103.79, cos_diff_mv_4=-207.59, sin_diff_mv_5=-207.58, cos_diff_mv_5=-103.81, sin_diff_mv_6=-207.59, cos_diff_mv_6=103.79, sin_diff_mv_7=-103.81, cos_diff_mv_7=207.58, load_kohm=6.8527, routing_errors=0, residue_pct=0.77249, load_tau_ns=5.2794, residue_pole_pct=0.28175, edge_delay_ns=4.0013, edge_delay_spread_ns=1.9698, drain_glitch_mv=14.26, drain_lift_mv=21.386, driver_current_ua=1.1509, off_current_na=0.04296
 
 - `signoff sim benches/design.toml stability --corner ss_cold_low_rc --samples 0`
-  loop_gain_a_db_code0=54.336, ugf_a_code0=1.0517e+08, phase_ugf_a_code0=-110.75, ugf_a_mhz_code0=105.17, phase_margin_a_deg_code0=69.245, loop_gain_b_db_code0=50.517, ugf_b_code0=8.0356e+07, phase_ugf_b_code0=-116.54, ugf_b_mhz_code0=80.356, phase_margin_b_deg_code0=63.458, loop_gain_a_db_code127=47.544, ugf_a_code127=5.978e+07, phase_ugf_a_code127=-110.42, ugf_a_mhz_code127=59.78, phase_margin_a_deg_code127=69.578, loop_gain_b_db_code127=58.899, ugf_b_code127=1.0503e+08, phase_ugf_b_code127=-120.59, ugf_b_mhz_code127=105.03, phase_margin_b_deg_code127=59.408, loop_gain_bank_db=16.591, ugf_bank=1.0971e+06, phase_ugf_bank=-98.807, ugf_bank_mhz=1.0971, phase_margin_bank_deg=81.193, reference_loop_gain_db=-4.4445, reference_loop_peak_db=-4.4445, phase_margin_min_deg=59.408
+  FAILED: stability ss_cold_low_rc: ngspice: Error: RHS "180 + phase_ugf_a2_code127" invalid, Error: RHS "ugf_a2_code127/1e6" invalid and 5 more; see build/signoff/design.sim.stability/spec/stability/ss_cold_low_rc/run.log / Not a sign-off. Schematic of sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2, rebquad_dac, rebquad_sine, rebquad_reference; runs in build/signoff/design.sim.stability/spec
 
 - `signoff sim benches/design.toml ramp --corner ss_cold_low_rc --samples 0`
-  ramp_level=0.1945, ramp_settled=1.0552e-05, ref_start_us=0.55222, dip_level=0.1945, dip_settled=3.3478e-05, dip_start_us=1.4784, level_change_pct=0
+  ramp_level=0.1945, ramp_settled=1.055e-05, ref_start_us=0.54963, dip_level=0.1945, dip_settled=3.3469e-05, dip_start_us=1.4686, level_change_pct=0
 
 - `signoff sim benches/design.toml whole --corner ss_cold_low_rc --samples 0`
-  avdd_current=-0.00030053, avdd_voltage=1.62, avdd_power_uw=486.86, sine_sfdr_dbc=43.162, peak_ratio=0.8305, phase_error_deg=0.00014817, amplitude_mismatch_pct=0.0014705, clip_pct=1.0785, sine_thd_pct=1.2687, sine_spur_order=5, sine_peak_mv=209.62, settle_error_pct=0.52658, cm_step_mv=4.6922, wake_peak_ratio=1.2187, ref_start_us=1.625, tri_tau_ns=2.4933
+  avdd_current=-0.00031346, avdd_voltage=1.62, avdd_power_uw=507.81, sine_sfdr_dbc=33.639, peak_ratio=0.80749, phase_error_deg=0.00017071, amplitude_mismatch_pct=0.00057255, sine_thd_pct=3.383, sine_spur_order=5, sine_peak_mv=203.81, clip_pct=-1.8269, settle_error_pct=0.012587, cm_step_mv=4.9103, wake_peak_ratio=0.99705, ref_start_us=1.625, tri_tau_ns=2.7998
 
 ## ff_hot_high_rc (ff, 1.98 V, 85 C, high R and C)
 
 - `signoff sim benches/design.toml reference_dc --corner ff_hot_high_rc --samples 0`
-  i_off_na=44.047, i_core_peak=2.4657e-05, i_dac=9.4774e-06, i_core=9.4774e-06, i_copy=9.5076e-06, i_peak=8.9526e-05, ton=1.0011e-06, tcore=1.9624e-06, tcopy=2.0237e-06, tboost=1.2141e-06, i_ref=1.9291e-05, i_dac_ua=9.4774, i_core_ua=9.4774, boost_ratio=9.4462, core_peak_ratio=2.6017, boost_ns=212.91, ref_start_us=0.9613, line_start_us=1.0225, i_ref_ua=19.291
+  i_off_na=44.087, i_core_peak=9.0651e-05, i_dac=9.4774e-06, i_core=9.4774e-06, i_copy=9.5076e-06, i_peak=8.8667e-05, ton=1.0011e-06, tcore=1.9672e-06, tcopy=2.2652e-06, tboost=1.2163e-06, i_ref=1.9291e-05, i_dac_ua=9.4774, i_core_ua=9.4774, boost_ratio=9.3556, core_peak_ratio=9.5649, boost_ns=215.19, ref_start_us=0.96607, line_start_us=1.2641, i_ref_ua=19.291
 
 - `signoff sim benches/design.toml dac_step --corner ff_hot_high_rc --samples 0`
-  v_x=0.598, offset_lsb=0.030106, inl_max_lsb=0.024498, dnl_max_lsb=0.04647, v_ref_c=0.29914, phi_ratio=0.012201, i_supply_ua=112.92, v0=0.14846, v1=0.15069, t1=1.1384e-07, t2=1.2063e-07, v31=0.15057, tau_tri_ns=6.7877, residue_lsb=-0.050043
+  v_x=0.59799, offset_lsb=0.030192, inl_max_lsb=0.02454, dnl_max_lsb=0.046468, v_ref_c=0.29914, phi_ratio=0.031265, i_supply_ua=112.92, v0=0.14846, v1=0.15068, t1=1.1364e-07, t2=1.2103e-07, v31=0.15055, tau_tri_ns=7.3843, residue_lsb=-0.062433
 
 - `signoff sim benches/design.toml shaper_headroom --corner ff_hot_high_rc --samples 0`
-  ov_pair_p_c0_v=0.4046, sat_pair_p_c0_v=0.4194, ov_pair_n_c0_v=0.40348, sat_pair_n_c0_v=0.42116, ov_replica_a_c0_v=0.40636, sat_replica_a_c0_v=0.062174, ov_replica_b_c0_v=0.40409, sat_replica_b_c0_v=0.10339, ov_square_a_c0_v=0.41434, sat_square_a_c0_v=0.53982, ov_square_b_c0_v=0.39611, sat_square_b_c0_v=0.54287, ov_copy_a_c0_v=0.41435, sat_copy_a_c0_v=0.054031, ov_copy_b_c0_v=0.39611, sat_copy_b_c0_v=0.05708, ov_shunt_a_c0_v=0.10447, sat_shunt_a_c0_v=0.80941, ov_shunt_b_c0_v=0.054782, sat_shunt_b_c0_v=0.82766, ov_sink_a_c0_v=0.089456, sat_sink_a_c0_v=0.44639, ov_sink_b_c0_v=0.089456, sat_sink_b_c0_v=0.39657, ov_feed_a_c0_v=0.24393, sat_feed_a_c0_v=0.079708, ov_feed_a_casc_c0_v=0.034986, sat_feed_a_casc_c0_v=0.64848, ov_feed_b_c0_v=0.24395, sat_feed_b_c0_v=0.079835 and 51 more
+  ov_pair_p_c0_v=0.40453, sat_pair_p_c0_v=0.44232, ov_pair_n_c0_v=0.40341, sat_pair_n_c0_v=0.44407, ov_replica_a_c0_v=0.39039, sat_replica_a_c0_v=0.099329, ov_square_a_c0_v=0.40909, sat_square_a_c0_v=0.47947, ov_copy_a_c0_v=0.42836, sat_copy_a_c0_v=0.031034, ov_replica_b_c0_v=0.38829, sat_replica_b_c0_v=0.15054, ov_square_b_c0_v=0.36958, sat_square_b_c0_v=0.48768, ov_copy_b_c0_v=0.38885, sat_copy_b_c0_v=0.038872, ov_replica_a2_c0_v=0.74292, sat_replica_a2_c0_v=0.20334, ov_square_a2_c0_v=0.76159, sat_square_a2_c0_v=0.32649, ov_copy_a2_c0_v=0.77889, sat_copy_a2_c0_v=0.074266, ov_replica_b2_c0_v=0.74086, sat_replica_b2_c0_v=0.25041, ov_square_b2_c0_v=0.72219, sat_square_b2_c0_v=0.33628, ov_copy_b2_c0_v=0.7395, sat_copy_b2_c0_v=0.083926, ov_shunt_a_c0_v=0.080226, sat_shunt_a_c0_v=0.82972 and 123 more
 
 - `signoff sim benches/design.toml combiner_tran --corner ff_hot_high_rc --samples 0`
   sin_diff_mv_0=192.95, cos_diff_mv_0=385.86, sin_diff_mv_1=385.21, cos_diff_mv_1=193.63, sin_diff_mv_2=385.86, cos_diff_mv_2=-191.62, sin_diff_mv_3=193.56, cos_diff_mv_3=-385.26, sin_diff_mv_4=-191.62, cos_diff_mv_4=-385.86, sin_diff_mv_5=-385.2, cos_diff_mv_5=-193.62, sin_diff_mv_6=-385.86, cos_diff_mv_6=191.68, sin_diff_mv_7=-193.56, cos_diff_mv_7=385.26, load_kohm=9.7905, routing_errors=0, residue_pct=4.6664, load_tau_ns=9.4665, residue_pole_pct=3.7828, edge_delay_ns=0.92266, edge_delay_spread_ns=1.8052, drain_glitch_mv=6.2887, drain_lift_mv=26.92, driver_current_ua=1.6053, off_current_na=0.15688
 
 - `signoff sim benches/design.toml stability --corner ff_hot_high_rc --samples 0`
-  loop_gain_a_db_code0=44.484, ugf_a_code0=9.0201e+07, phase_ugf_a_code0=-97.311, ugf_a_mhz_code0=90.201, phase_margin_a_deg_code0=82.689, loop_gain_b_db_code0=43.484, ugf_b_code0=6.1384e+07, phase_ugf_b_code0=-103.16, ugf_b_mhz_code0=61.384, phase_margin_b_deg_code0=76.841, loop_gain_a_db_code127=46.979, ugf_a_code127=5.1924e+07, phase_ugf_a_code127=-91.637, ugf_a_mhz_code127=51.924, phase_margin_a_deg_code127=88.363, loop_gain_b_db_code127=52.78, ugf_b_code127=8.2993e+07, phase_ugf_b_code127=-107.49, ugf_b_mhz_code127=82.993, phase_margin_b_deg_code127=72.511, loop_gain_bank_db=24.467, ugf_bank=6.8735e+05, phase_ugf_bank=-93.62, ugf_bank_mhz=0.68735, phase_margin_bank_deg=86.38, reference_loop_gain_db=-4.7813, reference_loop_peak_db=-4.7813, phase_margin_min_deg=72.511
+  loop_gain_a_db_code0=44.333, ugf_a_code0=7.6444e+07, phase_ugf_a_code0=-96.619, ugf_a_mhz_code0=76.444, phase_margin_a_deg_code0=83.381, loop_gain_b_db_code0=39.544, ugf_b_code0=3.6987e+07, phase_ugf_b_code0=-107, ugf_b_mhz_code0=36.987, phase_margin_b_deg_code0=73.003, loop_gain_a2_db_code0=44.673, ugf_a2_code0=1.0906e+08, phase_ugf_a2_code0=-89.777, ugf_a2_mhz_code0=109.06, phase_margin_a2_deg_code0=90.223, loop_gain_b2_db_code0=36.486, ugf_b2_code0=4.2142e+07, phase_ugf_b2_code0=-89.763, ugf_b2_mhz_code0=42.142, phase_margin_b2_deg_code0=90.237, loop_gain_a_db_code127=37.924, ugf_a_code127=2.417e+07, phase_ugf_a_code127=-90.497, ugf_a_mhz_code127=24.17, phase_margin_a_deg_code127=89.503, loop_gain_b_db_code127=50.565, ugf_b_code127=6.0438e+07, phase_ugf_b_code127=-112.22, ugf_b_mhz_code127=60.438, phase_margin_b_deg_code127=67.779 and 18 more
 
 - `signoff sim benches/design.toml ramp --corner ff_hot_high_rc --samples 0`
-  ramp_level=0.2816, ramp_settled=8.9965e-06, ref_start_us=0, dip_level=0.2816, dip_settled=3.3457e-05, dip_start_us=1.4571, level_change_pct=0
+  ramp_level=0.2816, ramp_settled=8.9762e-06, ref_start_us=0, dip_level=0.2816, dip_settled=3.3449e-05, dip_start_us=1.4486, level_change_pct=0
 
 - `signoff sim benches/design.toml whole --corner ff_hot_high_rc --samples 0`
-  avdd_current=-0.00028641, avdd_voltage=1.98, avdd_power_uw=567.1, sine_sfdr_dbc=41.114, peak_ratio=1.1067, phase_error_deg=6.3841e-05, amplitude_mismatch_pct=0.0026031, clip_pct=-1.2113, sine_thd_pct=1.7269, sine_spur_order=3, sine_peak_mv=279.33, settle_error_pct=0.0058515, cm_step_mv=5.3852, wake_peak_ratio=1.1703, ref_start_us=1.9375, tri_tau_ns=4.1919
+  avdd_current=-0.00030474, avdd_voltage=1.98, avdd_power_uw=603.38, sine_sfdr_dbc=42.5, peak_ratio=1.126, phase_error_deg=2.3047e-05, amplitude_mismatch_pct=0.0031997, sine_thd_pct=1.8576, sine_spur_order=9, sine_peak_mv=284.2, clip_pct=0.12553, settle_error_pct=0.0048354, cm_step_mv=5.1367, wake_peak_ratio=1.5498, ref_start_us=1.875, tri_tau_ns=4.4596

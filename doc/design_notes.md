@@ -139,7 +139,7 @@ Square B and its copy fall to 59 to 61 mV at code 127 at ss and -40 C, where squ
 
 The sine pair and the replicas run at almost the same overdrive (347 and 350 mV at tt), yet beta stays within 0.33% over the corners while delta moves by 8.7%. The two measure the law differently. The lvt card's mobility rises with the gate field, so near these densities I = (k/2) Vov^2 (1 + a Vov). The pair's beta and the reference's loop both follow a slope of the law, which scales as k (1 + 2a V) at their own overdrive V. The squarer follows its curvature, f(V_r + w) + f(V_r - w) - 2 f(V_r) = k w^2 (1 + 3a V_r). Because V_r and the pair's overdrive both scale with 1/(k'R), delta moves as (a/2)(3 V_r - 2 V_pair), which is about a V_r / 2. With V_r from 237 mV at slow_cold to 463 mV at fast_hot, the 8.7% drift gives a near 0.8 per volt. The I_r steps at tt below (3, 5 and 7 units) give about 0.5 per volt. The estimate also explains why squarer length, width and I_r moved the centre of the drift but not its spread.
 
-Tracking by ratio would need 3 V_r = 2 V_pair, about 230 mV at tt, where square B is cut off at code 127 (w reaches 250 mV). The ratio of w to V_r is set by I_r alone, w_max / V_r = 0.27 / sqrt(I_r / (gamma I0)). Keeping square B at 0.1 V at slow_cold with 3 V_r = 2 V_pair needs I_r near 0.6 gamma I0 (about 28 units), which costs about 130 uA more. The squarer can't track the pair by ratio within the power budget.
+Tracking by ratio with one density would need 3 V_r = 2 V_pair, about 231 mV at tt. The largest w is 249 mV at tt (0.72 of the pair's overdrive), and it is set by beta and the fold, not by I_r. I_r sets only V_r, near 3.26 V_pair sqrt(I_r / (gamma I0)), so square B is cut off at code 127 wherever one density tracks, whatever its current. An earlier version of this note put the cost of tracking at about 130 uA, with I_r near 28 units. That estimate was wrong, because 28 units put V_r near 830 mV and move the drift the wrong way, as the run with 7 units did (spread 10.5%). A squarer at one density can't track the pair by ratio at any current, which is why the cosine shaper now samples the law at two densities (see the two-density squarer).
 
 As a diagnostic only, we held I_r and the 4 I_r of the c_p constant at their tt values with ideal sources in a copy of the bank. The delta error then read +1.93% at tt, +0.37% at slow_cold and +2.19% at fast_hot (shaper_dc, schematic), a spread of 1.8% against 8.7%. This confirms that the drift follows V_r. A V_r that does not scale with 1/(k'R) needs a current that is not set by the reference's square law (for example a Vth over R current), which leaves the ratio plan and brings its own process spread.
 
@@ -154,7 +154,7 @@ The attempts on the dual shaper, each with the delta error at tt, slow_cold and 
 - The copies' drains held at the level of c_n (diagnostic, ideal source): delta moved by +2.2 to +2.7% at all three corners, the alpha/gamma spread fell from 3.1% to 2.5%, and the phi error at fast_hot grew to -0.0084.
 - A squarer that samples its law at two densities, as the reference does. A second pair of followers, with a quarter of the square-law width and the same I_r, runs at twice the replica overdrive, and its square current enters the output with the opposite sign. The curvature term then weighs the field dependence at about 2/3 of V_r. With 6.85/4 and 1.71/4 devices, a c_n constant of 20 units that keeps the second copy mirror saturated, and untrimmed feeds, delta read -0.69, -2.40 and +0.15% (a spread of 2.6%), alpha/gamma +3.37, +1.90 and +4.06% before the constant was refitted, and the phi error reached -0.009 at fast_hot. The supply rose from 302 to 370 uA at tt (shaper_dc, schematic). It was not kept, because it needs two more follower loops in the stability bench, feed ports for them and a c_n feed, and its current does not fit the power budget yet.
 
-The design stays as it was, with the 5.14/4 squarer devices in one finger and I_r = 5 units. It gives 49.07 dBc at tt, 42.71 at slow_cold and 42.69 at fast_hot (whole, schematic). The cosine cell's devices now sit in a core subcircuit whose follower loops close at the cell, so that the headroom bench can read them by name on the drawn cell too.
+Until the two-density squarer was built, the design stayed with the 5.14/4 squarer devices in one finger and I_r = 5 units. That gave 49.07 dBc at tt, 42.71 at slow_cold and 42.69 at fast_hot (whole, schematic). The cosine cell's devices now sit in a core subcircuit whose follower loops close at the cell, so that the headroom bench can read them by name on the drawn cell too.
 
 ## Larger squarer devices destabilise the followers
 
