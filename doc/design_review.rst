@@ -8,7 +8,9 @@ of the plan, follow in the second table. The third table holds the review of
 the first cut of the circuits, worked from its netlists and its sign-off run,
 the fourth the review of the changed dual shaper, made with the
 requirements and the changed plan alone, and the fifth the review of the
-landed design.
+landed design. The sixth table holds the review of the landed design after
+the tracking work, and the seventh the review of the two-density squarer's
+plan, made with the requirements and that plan alone.
 
 Findings on the plan
 --------------------
@@ -390,3 +392,159 @@ quotes (extracted core).
        of the 236 uV at tt.
      - tests/test_datasheet.py; a clean-clone `.ci/run` with Debian's python3
        first on PATH and an empty HOME; output_noise row.
+
+Review of the landed design after the tracking work
+---------------------------------------------------
+
+The sixth table was worked from the landed netlists, notes and benches of the
+single-density core and from the project's measurement code run on ideal
+dual-shaper records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One density cannot track at any current. Tracking needs V_r = 2 V_pair
+       / 3, about 231 mV at tt, below the largest w (249 mV at tt, set by beta
+       and the fold), so square B is cut off at code 127 wherever one density
+       tracks. The design notes' estimate of about 130 uA with I_r near 28
+       units was wrong, because 28 units put V_r near 830 mV and move the
+       drift the wrong way.
+     - High
+     - The note and the headroom row's pending reason are corrected. The
+       cosine shaper now samples the law at two densities (design notes, two-
+       density squarer): delta spreads 2.2% over the corners (-0.88, -2.51 and
+       -0.32%) against 8.7%.
+     - shaper_delta at every corner; `make yield` at slow_cold and fast_hot.
+   * - 2
+     - The power table of the plan (163 uA) was half of what the netlists drew
+       (about 300 uA at tt), with the DAC's array into the string 34% of the
+       IP, so the squarer that tracks looked unaffordable.
+     - High
+     - A table of every branch at tt, before and after, is in the design notes
+       (power_branches design bench). R_tri of two units was built and not
+       kept: it cost 4.7 dB of sine SFDR at tt, ref_start at fast_hot and the
+       clipping row. The current came from the c_n level shift (7 units of
+       constant rather than 19), half-width copies into 1:2 mirrors and feeds
+       sized to the shunts' least current. The whole bench reads 579.7 uW at
+       tt (extracted core, commit e6604d0).
+     - power_enabled row; power_branches design bench.
+   * - 3
+     - The clipping figure read the cosine's curvature. On ideal dual-shaper
+       records with no clipping it read +0.86% with slow_cold's shaper errors
+       and -1.88% with fast_hot's, and a real 2% flat clip read +0.16% with
+       fast_hot's.
+     - High
+     - clip_pct fits the crest shaper's own quadratic law in the folded phase,
+       with the output's offset and each crest's sign, to its samples from 15
+       degrees out taken in pairs about each crest, and reads each crest
+       against the law at the crest's x. Records with delta at +-6% and phi at
+       +-0.01 read within +-0.1%, and a 2% clip with delta at +-6% reads 2.0
+       +- 0.1%.
+     - no_clipping row; tests/test_waveform.py.
+   * - 4
+     - The step residue and the fall of the SFDR at tw = 2^19 and 2^20 were
+       put on the triangle, whose 3.4 ns leaves about 1e-4 of a step at 31 ns,
+       while the model's shares correspond to 13 and 18 ns.
+     - Medium
+     - shaper_step runs 16, 32 and 64-code steps each way and prints the
+       residue of every follower node, the sine pair's common source, the copy
+       mirror and the triangle. The sine's share is its pair's common source
+       (about 14 ns), the cosine's follower A's loop and the copy mirror; the
+       followers do not slew at 64-code steps. The model's shares are fitted
+       at 8 to 64-code steps. The followers were not resized, because they do
+       not slew, and tw = 2^19 still reads 36.3, 34.7 and 38.4 dBc (listed as
+       open).
+     - shaper_step_residue row (pending); whole at tw = 2^19 (design runs,
+       design notes); model_agreement row.
+   * - 5
+     - The yield report took the commit when it wrote the report, not when its
+       runs started, and did not flag a dirty tree.
+     - Low
+     - `make yield` writes the commit and a dirty flag into the run folder
+       before the runs, and the report reads that record and fails without it.
+     - tests/test_yield_report.py.
+   * - 6
+     - The squarer overshot on waking. In octant 1 the sine output, drawn by
+       the squarer, reached 1.117 of its final peak at tt after sitting near
+       zero until 1.5 us, and wake_overshoot read 1.225 at slow_cold, while
+       the DAC boosts tried left it unchanged.
+     - Medium
+     - The two-density squarer with its feeds and constants wakes without
+       overshoot: wake_peak_ratio reads 1.00, 0.985 and 1.013 at tt, slow_cold
+       and fast_hot (whole, extracted core, commit e6604d0). Its wake moved
+       V(ref_c) instead, through the gates on ref_c, and that is held inside 2
+       us by a boost on ib_core and 16/4 sinks (design notes, followers' wake
+       kicked ref_c). At ff, 85 C, 1.98 V with high R and C the crossing run
+       reads 1.55 (listed as open).
+     - wake_overshoot and reference_start rows at every corner; crossing runs.
+
+Review of the two-density squarer's plan
+----------------------------------------
+
+The seventh table comes from a reviewer who had the requirements and the
+changed plan alone, worked by hand calculation. The runs named in the fix
+column were made here afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Dense follower A2 cannot hold its source at fast, hot and low supply.
+       Its source sits at V(tri) + |Vth| + 2 V_r, about 1.75 V at ff, 85 C,
+       while the rail at 1.62 V leaves about 1.60 V, and a feed needs about
+       0.145 V. The cosine segment is then wrong by tens of percent.
+     - High
+     - None within the power row. The crossing runs confirm it: 25.4 dBc at
+       ff, 85 C, 1.62 V and 33.6 dBc at ss, -40 C, 1.62 V with low R and C
+       (schematic). An uncascoded feed gave 26.6 and 37.6 dBc. A density ratio
+       that fits needs about 2.5 times the follower current, and a triangle
+       referenced to avss a second string. The case is open in
+       signoff/pending.
+     - Crossing runs (doc/crossings.md); shaper_headroom at the crossings.
+   * - 2
+     - The plan's own mismatch figures (alpha/gamma 0.84%, beta 0.98% and
+       delta 1.37% per sigma) exceed its mismatch budget of 2.45e-3 of spur
+       per sigma, and the dense pair doubled the squarer's share of
+       alpha/gamma.
+     - High
+     - Not fixed. With the drawn core the figures read 1.10%, 0.75% and 1.21%
+       per sigma (shaper_dc, 30 samples at tt, extracted, commit e6604d0).
+       Squarer devices of four times the area were tried on the dense pair and
+       moved alpha/gamma only from 0.84% to 0.78% on the schematic, and larger
+       main devices had destabilised the followers before (design notes). The
+       mismatch rows stay open with their figures, and the SFDR over the 30
+       samples is judged by its own row.
+     - sine_sfdr_mismatch row (30 samples at tt); shaper mismatch rows; `make
+       yield`.
+   * - 3
+     - Doubling R_tri and R_bot erases the 45 dBc margin at tt. The triangle's
+       time constant near 6.8 ns breaks the plan's 6 ns and adds to the
+       shapers' own settling, and the doubled R_bot doubles the ripple of
+       V(ref_c).
+     - High
+     - R_tri stays one unit. The run confirmed the case: 44.27 dBc at tt, no
+       ref_start figure at fast_hot and 1.048% of clipping at slow_cold with
+       R_tri of two units (whole, extracted, single-density core). The current
+       was found in the shapers (fault 2 of the sixth table).
+     - sine_sfdr_typical, reference_start and no_clipping rows.
+   * - 4
+     - The CI time budget may not close: 34 whole-circuit runs at the planned
+       3.5 CPU minutes take 119 of the 150 minutes, and the changed core adds
+       four feedback loops to every run.
+     - Medium
+     - Measured on the clean-clone CI run, held to two cores and recorded in
+       the README.
+     - The README's run-time section.

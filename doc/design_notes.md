@@ -174,9 +174,11 @@ The first drawing split each replica, square and copy device into two fingers of
 
 ## Cosine follower islands
 
-The linear term cancels only as far as the replica, square and copy of each follower match, and followers A and B match each other. Placed r s c in one well for each follower, with A and B in separate rows, these devices shared no centroid. Their bodies are their own follower's source (i_cos2 for A, i_cos3 for B), so A and B cannot share a well. The layout script draws the followers as n-well islands, each holding one finger of the replica, square and copy between two dummies, with a substrate ring on avss around every island. With nf fingers a device the islands stack A B B A, once for every two fingers, and the upper half takes the order c s r, so all six devices share the centre of the stack. Finger width, L and finger count are set once at the top of the cosine section.
+The linear term cancels only as far as the replica, square and copy of each follower match, and followers A and B match each other. Their bodies are their own follower's source (i_cos2 for A, i_cos3 for B, i_cos4 for A2, i_cos5 for B2), so no two followers can share a well. The layout script draws the followers as n-well islands stacked A2 A B B2, each holding one finger of the replica, square and copy between two dummies, with a substrate ring on avss around every island. The lower two islands are placed r s c and the upper two c s r, so the squares of each pair sit one above the other and the replicas and copies are crossed. The main pair sits in the middle of the stack and the dense pair is split around it, so both pairs share the stack's centre. With nf fingers a device the script stacks the islands A B B A once for every two fingers. Finger width, L and finger count are set once at the top of the cosine section.
 
-A common centroid needs at least two fingers a device, and no two-finger squarer kept the shaper working. Two fingers of 2.57/4 widened the delta spread from 8.7% to 10.6%, two of 2.8 um and 7/5.4 in two fingers were also worse, and 10/7.7 in two fingers left the follower loops at -69 degrees (shaper_dc and stability, schematic; see the attempts under the cause of the delta drift). Each device therefore stays one finger of 5.14/4, and the stack is A under B with B in the order c s r, so the two squares sit one above the other and the replicas and copies are crossed. This is interdigitated across A and B, not common-centroid. Against the two-finger placeholder the A B B A stack passed DRC and LVS at 10530 um^2 (14572 um^2 at nf = 4), and the drawn cell with one finger a device measures 8510 um^2 (core configuration, drc and lvs).
+A common centroid needs at least two fingers a device, and no two-finger squarer kept the shaper working. Two fingers of 2.57/4 widened the delta spread from 8.7% to 10.6%, two of 2.8 um and 7/5.4 in two fingers were also worse, and 10/7.7 in two fingers left the follower loops at -69 degrees (shaper_dc and stability, schematic; see the attempts under the cause of the delta drift). Each device therefore stays one finger, which makes each pair interdigitated rather than common-centroid.
+
+The copies are half the width of their squares (3.67 um and 0.92 um against 7.34 um and 1.835 um) and stay beside their squares in both island orders, so each ratio is made between neighbours, and the dummies take the square's width. In the mirror row each 10/2 diode sits between the two 10/2 fingers of its output, so every 1:2 mirror is common-centroid on its own. The level-shift resistor stands upright beside the mirror row and has no dummies, because its value is matched to nothing. The kit's generator cannot draw a finger width that is an odd multiple of 5 nm (1.835 um and the sine pair's 11.955 um), so the script draws such a device 5 nm narrower and paints the missing strip of channel and poly on the side away from the gate contact. Without the strip the extracted delta sat 0.06% below the schematic's. The bias bank keeps its point-symmetric pattern over 32 columns, ten rows for 303 units with 17 dummies, under four rows of 76 cascode units. The one unit left over from each odd group takes a slot next to the array's centre, paired through it with another group's leftover, so every group's centroid lies within 0.07 unit pitch of the centre. At tt the extracted shapers give the schematic's alpha/gamma, beta and delta within 0.002% and phi within 1.2e-5 (shaper_dc, commit 407973c, extracted layout against schematic).
 
 ## Model tables from a DC sweep
 
@@ -185,3 +187,82 @@ The model bench first read its static tables from a DC sweep over the 1024 state
 ## Model residue with one share an output
 
 The first model left one share of each output step at mid-interval, fitted for each output from the tw = 2^17 step run. It gave 52.4 dBc at fclk/64 against 49.0 dBc from the transistors (model bench, tt, extracted core), 3.4 dB above them against the 3 dB of model_agreement. Its error came in blocks of one octant, about 1.3 mV where the sine shaper fed the sine output. Two things were missing. At an octant entry the combiner swaps at once, so the shapers settle from the previous code under the new routing while the loads settle from the previous output. And the squarer's followers settle about twice as slowly as the pair. The model now has a share for each shaper under the present routing and one for the loads (0.088, 0.179 and 0.051 at tt, fitted at 8-code steps), and gives 50.5 dBc at fclk/64, 1.5 dB above the transistors. A fit with one shaper share and one load share, checked on the same records, left the model at 52.0 dBc.
+
+## Two-density squarer
+
+A squarer at one density follows the curvature of the lvt law at V_r, while the sine pair and the reference follow its slope, so delta drifted by 8.7% over the corners. The cosine shaper now samples the law at two densities. Followers A2 and B2 repeat A and B at a quarter of the W/L and about the same I_r, so they run at twice the overdrive, and their squares enter the output with the opposite sign (into c_p, with their copies taken out of the c_n side). The V_r^2 terms cancel, c_p - c_n keeps 3/2 of the main square term, and the curvature is weighed near 2/3 of V_r, which tracks the pair's slope when V_r is close to the pair's overdrive.
+
+- I_r is 7 units. With 5 units delta spread 2.4% (-4.8, -6.3 and -3.9% at tt, slow_cold and fast_hot) but square B kept 0.049 V at code 127 at tt and 0.023 V at slow_cold, and its moderate inversion moved phi by 0.017 over the corners. With 8 units the spread was 3.1%. (shaper_dc and an operating-point probe, schematic, each run at the three corners.)
+- The main devices are 7.34/4 and the dense 1.835/4, which centres delta between the corners.
+- The dense sinks are 5% wider than the main sinks. The dense pair's I_r then exceeds the main pair's by 5%, whose four replica currents add about 3% to gamma I0 and centre alpha/gamma.
+- The copies are half the width of their squares, and the two complement mirrors give two. This halved the copy current that the feeds must carry, and it narrowed the alpha/gamma spread over the corners from 2.5% to 0.7% (shaper_dc, schematic, both with the c_n level shift below).
+- The main squares, the dense copy mirror's output and the bank's c_n constant meet at i_cos6, which drains into c_n through a 1/48 res_high_po (about 18 kohm). The constant then keeps the dense mirror's output saturated with 7 units rather than 19, which saves four times the difference across both shapers' constants and the sine side's sum trims (30 uA at tt).
+- The squarer adds a linear term of its own, worth about -0.019 of phi at tt, so R_phi is 16 string units in parallel (the string's phi is 0.031) rather than 41.
+- Each follower has a Miller capacitor, 8 x 8 um on the main pair and 6.5 x 6.5 um on the dense pair. With 6.5 x 6.5 um on the main pair, loop B at code 127 kept 36.9 degrees at fast_hot. With 4 x 4 um on the dense pair the cosine's largest step residue rose from 2.6e-3 to 1.0e-2 of I0 at tt and the dense loops fell to 46 degrees (stability and shaper_step, schematic).
+
+On the schematic (commit e6604d0) the fitted parameters at tt, slow_cold and fast_hot are delta -0.88, -2.51 and -0.32% (a spread of 2.2% against 8.7%), alpha/gamma +0.41, -0.24 and +0.83%, beta -0.48, -0.61 and -0.28%, and phi error +0.0049, +0.0136 and -0.0043 (shaper_dc). The worst loop margin is 56.5 degrees, loop B at code 127 at fast_hot (stability). Square B keeps 0.078, 0.045 and 0.116 V at code 127 (shaper_headroom), so the headroom row is further from its 0.1 V than with one density (0.061 V at slow_cold). The whole circuit gives 49.47, 46.60 and 51.26 dBc on the schematic and 47.02, 44.36 and 48.65 dBc with the drawn core extracted (whole, commit e6604d0), against 48.96, 43.49 and 42.11 dBc for the single-density core. The core's settled transfer reaches 63.9, 60.6 and 54.9 dBc (core_static, extracted).
+
+The drawn core costs about 2.4 dB at every corner, where the single-density core cost 0.1 dB at tt. With the cosine cell simulated from its schematic and the rest extracted, the whole circuit gave 49.13 dBc at tt, and with the sine cell from its schematic 46.82 dBc but a settled transfer 3 dB better (whole, tt, read 2 ns before each clock edge). The cosine cell's loss is in its dynamics. It is not the 10 to 14 fF of coupling between neighbouring follower drains, because removing those capacitors from the extracted netlist gave 47.14 dBc against 47.02.
+
+Two ideas did not help. A resistor in series with the gates of square B and its copy, meant to delay square B as follower A's loop delays square A, cost 2.6 dB at 25 kohm and 3.9 dB at 50 kohm (whole, tt, schematic). Square devices of 2.5/5.66 in the dense pair, four times the area, moved the alpha/gamma mismatch only from 0.84% to 0.78% per sigma and widened its spread over the corners (shaper_dc, schematic, 30 samples at tt).
+
+## Dense followers at fast, hot and low supply
+
+Follower A2's source sits at V(tri) + |Vth| + 2 V_r. At fast_hot that is 1.69 V at code 127, against a bank rail of 1.96 V, and at ff, 85 C and 1.62 V it would need about 1.72 V. The crossing runs (schematic, commit e6604d0) show A2's shunt cut off at code 127 at ff, 85 C, 1.62 V and at ss, -40 C, 1.62 V with low R and C, and the sine SFDR falls to 25.4 and 33.6 dBc there, against 45.5 and 43.2 dBc for the single-density core. Feeding A2 without a cascode gave 26.6 and 37.6 dBc. A density ratio low enough to fit needs the dense overdrive near 1.3 times the main's, which costs about 2.5 times the follower current at the same tracking. A copy of the triangle referenced to avss would lower every follower's source by V(ref_c), about 0.31 V at fast_hot, but needs a second string and its own DAC current. Neither fits the power row, so the case stays open in signoff/pending. The same crossing runs give a wake_peak_ratio of 1.55 at ff, 85 C, 1.98 V with high R and C, against 1.17 with one density. Its cause has not been traced, and it is listed too.
+
+## Bias bank ratio at slow_cold
+
+The bank's units keep only about 45 mV of saturation margin at slow_cold, and the tail's cascodes drain at the sine pair's source, near 1.1 V, while the c_p constant drains at about 0.3 V. The tail's unit then carries 1.2% less than a c_p unit at slow_cold, 0.47% at tt and 0.12% at fast_hot (shaper_dc with device currents, schematic, on the first two-density cut, commit 8b7e6df). That is about 1.1% of the alpha/gamma spread of the first two-density cut. A cascode drop of 18 kohm rather than 14.3 kohm cut it only to 0.94% and takes headroom from follower A2's feed. Tail cascodes of 8/2 made it worse (4.0% at slow_cold), because their higher Vsg pushed the tail's units closer to triode.
+
+## Power
+
+The branches at tt, en high at code 64, read by device name (power_branches design bench, schematic):
+
+| Branch | Single-density core (a6e91cd), uA | Two-density core (e6604d0), uA |
+|---|---|---|
+| Reference loop and start-up sense | 20.42 | 20.42 |
+| DAC input mirror (ib_dac) | 10.03 | 10.03 |
+| DAC array into the string | 102.73 | 102.73 |
+| Bank diode (ib_core) | 10.08 | 10.08 |
+| Sine tail | 31.51 | 31.50 |
+| Sine sum trims | 11.42 | 8.88 |
+| c_p constant | 43.09 | 34.86 |
+| c_n constant | | 4.44 |
+| I_r into the replica sink | 3.16 | 4.43 |
+| Follower feeds A and B | 69.31 | 53.55 |
+| Follower feeds A2 and B2 | | 39.95 |
+| Total (avdd) | 301.76 | 320.87 |
+
+The whole bench at fclk/64 reads 579.7 uW at tt with the drawn core extracted (commit e6604d0). The first two-density cut drew 367.8 uA (662 uW, whole, schematic). The current came from three places: the c_n level shift (7 units instead of 19 for the constant, about 30 uA across both shapers' sums), half-width copies into 1:2 mirrors (about 11 uA of feed) and feeds sized to the shunts' least current, about 7 uA on the main pair and 3 uA on the dense pair at tt (code 127 for A and A2, code 0 for B and B2).
+
+## DAC string of two units
+
+The plan's other lever was R_tri of two string units, which halves the array current at the same V_X. We built it (R_phi as 41 branches of two units, R_bot two units, half-LSB units of 0.5/12 at 0.2 uA mirrored from 50 input units), and V_X, V(ref_c) and phi stayed within 0.1% at the three corners (dac_step and dac_pair), with the DAC's mismatch at 0.222% per sigma (bias_ratio, 30 samples). It saved 51 uA at tt. But the triangle's time constant doubled from 3.6 to 7.3 ns, and the sine SFDR of the single-density core at tt fell from 48.96 to 44.27 dBc (whole, extracted core). A capacitor across the one-unit R_tri gave the same loss at the same time constant, about 1.3 dB for every ns, so the plan's 6 ns bound on tau leaves only 45.8 dBc. The larger R_bot also doubled the ripple of V(ref_c) at the mid-interval instants, to 2.3% peak to peak at fast_hot, where ref_start then had no figure, and clipping at slow_cold rose from 0.954% to 1.048%. A feed-forward of charge from the switch drivers into tri brought tau back to 3.5 ns but reached only 45.5 dBc. R_tri stays one unit.
+
+## Followers' wake kicked ref_c
+
+At slow_cold the bank's 371 cascode gates on ib_core and its mirror gates on bank_g slewed for about 1.5 us after en, and the sink line i_cos1 (five 24/6 gates) charged from I_r alone for another 0.75 us. The followers' sources then rose from avss to 1.1 to 1.4 V near 2.7 us after en, and the gates of A's square and copy, B's replica, A2's square and copy and B2's replica sit on ref_c, whose only path to ground is R_bot. Their gate current moved V(ref_c) by up to 8% at that time, and ref_start read 2.19 us on the schematic and 2.06 us with the drawn core extracted (whole, slow_cold). The reference's timed boost now drives ib_core as well as ib_dac, at about three times each line's current (1.875 us, schematic), and the sinks are 16/4 rather than 24/6 (1.56 us, schematic). The 16/4 sinks cost 0.06% of alpha/gamma mismatch per sigma (shaper_dc, schematic, 30 samples at tt).
+
+## Clipping figure read the squarer's curvature
+
+The first clipping figure fitted a sine to the crest shaper's samples 25 degrees or more from each crest. The crest is drawn by the cosine squarer, whose law is a quadratic in the folded phase, so the squarer's delta and phi errors read as compression: +0.86% on ideal records with slow_cold's shaper errors and -1.88% with fast_hot's, while a real 2% clip read 0.16% with fast_hot's. clip_pct now fits that quadratic, with the output's offset and the sign of each crest, to the crest shaper's samples from 15 degrees out, taken in pairs about each crest so that the outputs' settling lag cancels, and reads each crest against the law at the crest's own x. From 25 degrees the extrapolation multiplied the law's code-to-code errors up to 69 times and read 4.55% on the same record. On the single-density core at slow_cold (whole, extracted, commit 84e4039) it read 0.961% against 0.954% before, and nearly all of it was the crest sample still settling at mid-interval, because the same record read 2 ns before each clock edge gives 0.12%.
+
+## Step residue and the model's shares at large steps
+
+The step residue row was first put down to the triangle's own settling. shaper_step now runs steps of 16, 32 and 64 codes each way, as tw = 2^18 to 2^20 make them, and prints for every step the residue 31 ns after the code edge of both outputs and both shapers' sum currents (over I0), and in mV of tri against ref_s, of the sine pair's common source, of the copy mirror's gate and of each follower's drain and source. On the single-density core (commit f6219bf, extracted, schematic in parentheses) the largest residues at 31 ns, in 1e-3 of I0, were:
+
+| Corner | Step | Sine | Cosine | Sine shaper's sum | Cosine shaper's sum |
+|---|---|---|---|---|---|
+| tt | 16 codes | 2.18 (3.88) | 0.51 (1.26) | 6.22 (6.92) | 0.65 (0.47) |
+| tt | 64 codes | 6.18 (6.18) | 1.44 (3.34) | 17.08 (22.39) | 2.89 (0.60) |
+| slow_cold | 16 codes | 1.56 (2.36) | 1.20 (1.32) | 3.99 (4.69) | 1.54 (0.49) |
+| slow_cold | 64 codes | 4.44 (5.65) | 7.28 (5.84) | 9.41 (14.63) | 6.93 (2.53) |
+| fast_hot | 16 codes | 1.55 (1.69) | 0.71 (2.01) | 7.90 (8.56) | 0.72 (0.40) |
+| fast_hot | 64 codes | 5.67 (4.76) | 2.47 (6.25) | 23.06 (28.26) | 0.48 (0.26) |
+
+- The triangle is not the limit. tri against ref_s keeps 0.3% to 0.6% of a 16-code step at 31 ns at tt.
+- The sine sets the row through its own pair's common source. That node carries about 4 pF of the pair's gate-source capacitance and relaxes through the pair's transconductance with about 14 ns at tt and fast_hot, so the sum of s_p and s_n is still 4.8e-3 of I0 from its settled value 31 ns after the 112 to 127 step at tt. Near code 127 the pair is unbalanced and passes about 0.4 of that to the sine.
+- The cosine is slower. Square A sees tri only once follower A's loop has moved its source, while square B has tri on its own gate, so the two linear terms do not cancel until follower A catches up (square A's gate-source voltage reaches half its step 10.5 to 13.5 ns after the edge, square B's 5 to 6 ns). The copy mirror adds its own lag on c_p.
+- The followers do not slew at 64-code steps. Follower A's drain moves by 20 to 35 mV and falls at no more than 3 to 5 mV/ns, and square A's half-time grows only from 11.3 to 12.2 ns at tt between the 16 and the 64-code step.
+
+The model now fits its shares on runs of 8, 16, 32 and 64-code steps (tw = 2^17 to 2^20) and takes the shares at each edge's code step, linear between the fitted sizes. On the single-density core the shares barely moved with the step (sine shaper 0.089 to 0.093, cosine shaper 0.183 to 0.223 and loads 0.050 to 0.044 at tt), and the model tracked the whole circuit at tw = 2^19 within 0.9 dB at every corner. A model with the 8-code shares alone already falls about 11 dB an octave, so the fall from 49.0 to 38.1 dBc between 2^18 and 2^19 is what settling with these shares gives in the folded shaper, not slewing. With the two-density core the whole circuit at tw = 2^19 gives 36.3, 34.7 and 38.4 dBc at tt, slow_cold and fast_hot (`signoff sim signoff/rebquad.toml whole --at tw=524288 --samples 0`, extracted core, commit e6604d0), against 38.1, 35.1 and 42.5 dBc for the single-density core, so the 40 dBc aim at 2^19 is missed. The sine pair's common source sets the sine's share, and follower A's loop and the copy mirrors the cosine's.
