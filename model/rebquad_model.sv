@@ -164,7 +164,8 @@ module rebquad_model #(
                 last_d      = d;
                 awake       = 1'b1;
             end
-            step          = (d > last_d) ? d - last_d : last_d - d;
+            step          = int'(d) - int'(last_d);
+            if (step < 0) step = -step;
             sine_shaper   = transfer(octant, dac_x[last_d], 1'b0);
             cosine_shaper = transfer(octant, dac_x[last_d], 1'b1);
             sine   = sine_static + share_at(step, sel ? COSINE_SHAPER : SINE_SHAPER, 0) * (sine_shaper - sine_static)

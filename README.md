@@ -8,7 +8,7 @@ clk, rst_n, en, tw[23:0]
  [logic: accumulator, octant decoder] --d[6:0]--> [DAC + resistor string] --tri, ref_s, ref_c--+
         |  sel, neg_sin, neg_cos                        ^ ib_dac                              |
         |                                               |                  +-----------------+------------+
-        |                                      [reference] --ib_core--> [sine shaper + bias bank] --i_cos1..3--> [cosine shaper]
+        |                                      [reference] --ib_core--> [sine shaper + bias bank] --i_cos1..6--> [cosine shaper]
         |                                                                   s_p s_n  c_p (bank constant)      c_p c_n
         +------------------------------------------------------------> [octant combiner + res_high_po loads]
                                                                           sin_p sin_n cos_p cos_n --> next stage
@@ -100,16 +100,16 @@ Other targets: `make budget` prints the dual-shaper fit, the split of the remain
 
 | Cell | File | Function |
 |---|---|---|
-| rebquad_reference | spice/rebquad_reference.spice | Self-biased pfet_01v8_lvt square-law reference (K = 4, R of res_generic_nd), a start-up leg armed by level through a weak always-on pull-down, and a timed boost of the DAC's line; sinks ib_dac and ib_core (10 uA each at tt). The cell closes its loop around the inner subcircuit rebquad_reference_loop, which the stability bench opens |
-| rebquad_dac | spice/rebquad_dac.spice | 7-bit binary lvt current-steering array of 1/8 units with half-LSB cells and one make-before-break driver subcircuit a bit; string tri, R_tri, ref_s, R_phi (41 units in parallel), ref_c, R_bot |
-| rebquad_sine | spice/rebquad_sine.spice | lvt differential pair (tri against ref_s, 368 um^2 a device) and the core's cascoded bias bank, which also gives the sine outputs their sum trims, the cosine constant into c_p and the cosine's feeds through i_cos1 to i_cos3 (drawn). The schematic closes the bank diode around the inner subcircuit rebquad_sine_core, which the stability bench opens |
-| rebquad_cosine | spice/rebquad_cosine.spice | Two flipped-voltage followers, (V_r + w)^2 and (V_r - w)^2, whose square devices drain into c_n and whose copies a 20/2 NMOS mirror takes out of c_p, so Vth and the linear term cancel and the output sum is constant; Miller-compensated. The cell closes both follower loops around the inner subcircuit rebquad_cosine_core (drawn) |
+| rebquad_reference | spice/rebquad_reference.spice | Self-biased pfet_01v8_lvt square-law reference (K = 4, R of res_generic_nd), a start-up leg armed by level through a weak always-on pull-down, and a timed boost of about three times the current on the DAC's line and the bias bank's line; sinks ib_dac and ib_core (10 uA each at tt). The cell closes its loop around the inner subcircuit rebquad_reference_loop, which the stability bench opens |
+| rebquad_dac | spice/rebquad_dac.spice | 7-bit binary lvt current-steering array of 1/8 units with half-LSB cells and one make-before-break driver subcircuit a bit; string tri, R_tri, ref_s, R_phi (16 units in parallel, which with the squarer's own linear term puts phi at the fit's 0.0122), ref_c, R_bot |
+| rebquad_sine | spice/rebquad_sine.spice | lvt differential pair (tri against ref_s, 368 um^2 a device) and the core's cascoded bias bank of 287 output units, which also gives the sine outputs their sum trims, the cosine constants into c_p and i_cos6 and the cosine's I_r and four follower feeds through i_cos1 to i_cos5 (drawn). The schematic closes the bank diode around the inner subcircuit rebquad_sine_core, which the stability bench opens |
+| rebquad_cosine | spice/rebquad_cosine.spice | Two-density squarer. Flipped-voltage followers A and B square (V_r + w) and (V_r - w) into the c_n side, and their half-width copies go out of c_p through a 1:2 NMOS mirror; the dense followers A2 and B2, at a quarter of the W/L and twice the overdrive, square into c_p with their copies out of the c_n side. Vth, the linear term and V_r^2 cancel, the output sum is constant, and the curvature is weighed where the sine pair's slope tracks it. The c_n side meets at i_cos6 and reaches c_n through a level-shift resistor. Miller-compensated; the cell closes the four follower loops around the inner subcircuit rebquad_cosine_core (drawn) |
 | rebquad_combiner | spice/rebquad_combiner.spice | Sixteen nfet_01v8 switches in triode with make-before-break drivers, four 8.3 kohm res_high_po loads in a common-centroid row (drawn) |
 | rebquad (top) | spice/rebquad.spice | Wires the five cells with estimated wire loads between them; included by the benches |
 | rebquad_logic | rtl/rebquad_logic.sv | 24-bit accumulator cleared while en is low, octant fold and decode, all outputs registered on one edge |
-| rebquad_model | model/rebquad_model.sv | Real-number model: the logic's RTL, the DAC table (folded phase of each code), the settled outputs of every octant and code, and the residue at mid-interval (a share of each shaper's step under the present routing, a share of the output step for the loads, and the switches' residue on entering each octant) |
+| rebquad_model | model/rebquad_model.sv | Real-number model: the logic's RTL, the DAC table (folded phase of each code), the settled outputs of every octant and code, and the residue at mid-interval (a share of each shaper's step under the present routing and a share of the output step for the loads, each taken at the edge's code step between the fitted 8, 16, 32 and 64-code shares, and the switches' residue on entering each octant) |
 
-The drawn core is layout/rebquad_core.tcl, one Magic script using the kit's device generators: a common-centroid sine pair with dummies in its own well, the bias bank's 268 units point-symmetric about the array's centre, the followers' replica, square and copy fingers in well islands stacked A B B A, the sinks and the copy mirror interleaved with dummies, the four loads as dummy A B C D D C B A, taps on every row and guard rings. `make extract` has signoff extract it (capacitance only) and merges the parallel fingers into multi-finger devices, the form the schematic has, because the one-device-a-finger netlist made a whole run 3.5 times slower with the same figures.
+The drawn core is layout/rebquad_core.tcl, one Magic script using the kit's device generators: a common-centroid sine pair with dummies in its own well, the bias bank's 303 units point-symmetric about the array's centre, the followers' replica, square and half-width copy fingers in well islands stacked A2 A B B2, the sinks interleaved with dummies, each 1:2 mirror with its diode between the two fingers of its output, the level-shift resistor, the four loads as dummy A B C D D C B A, taps on every row and guard rings. `make extract` has signoff extract it (capacitance only) and merges the parallel fingers into multi-finger devices, the form the schematic has, because the one-device-a-finger netlist made a whole run 3.5 times slower with the same figures.
 
 ![rebquad_sine](doc/layout_rebquad_sine.png) ![rebquad_cosine](doc/layout_rebquad_cosine.png) ![rebquad_combiner](doc/layout_rebquad_combiner.png)
 
@@ -127,21 +127,21 @@ The drawn core is layout/rebquad_core.tcl, one Magic script using the kit's devi
 
 | Bench | Deck | What it shows |
 |---|---|---|
-| whole | benches/whole.sp, post benches/whole_post.py | Powered down, en at 1 us, tw = 2^18 (fclk/64), run to 24 us with the logic in Verilator through d_cosim; 256 mid-interval samples of the last four periods give the sine SFDR (DC bin included), peak, phase and amplitude of cosine against sine, clipping (each crest against a sine fitted to the crest shaper's own samples away from the crest) and the common-mode step of each pair; the order of the largest spur; settling of every crest from 3 us after en; the largest output while waking; V(ref_c) start-up; tau of tri against ref_s; avdd power |
+| whole | benches/whole.sp, post benches/whole_post.py | Powered down, en at 1 us, tw = 2^18 (fclk/64) unless `--at tw=N`, run to 24 us with the logic in Verilator through d_cosim; the mid-interval samples of the last four periods give the sine SFDR (DC bin included), peak, phase and amplitude of cosine against sine, clipping (each crest against the crest shaper's own quadratic law in the folded phase, fitted from 15 degrees out, at 64 states a period or more) and the common-mode step of each pair; the order of the largest spur; settling of every crest from 3 us after en; the largest output while waking; V(ref_c) start-up; tau of tri against ref_s; avdd power |
 | off | benches/off.sp | avdd current with en low, averaged after a transient |
 | ramp | benches/ramp.sp | en held high while avdd ramps from 0 V in 10 us, then dips to 0.6 V: start of the reference after each |
-| stability | benches/stability.sp | Each cosine follower loop opened in turn at its shunt gate, the other closed, at codes 0 and 127, the bias bank's cascoded diode opened at the diode's gate, and the reference's positive-feedback loop opened at its mirror gate; phase margins and the worst, and the reference loop's peak gain |
+| stability | benches/stability.sp | Each of the four cosine follower loops opened in turn at its shunt gate, the others closed, at codes 0 and 127, the bias bank's cascoded diode opened at the diode's gate, and the reference's positive-feedback loop opened at its mirror gate; phase margins and the worst, and the reference loop's peak gain |
 | dac_step | benches/blocks/dac_step.sp | DAC INL and DNL over all 128 codes with the string |
 | bias_ratio | benches/blocks/bias_ratio.sp | Operating point of the reference and DAC: the current ratios that set V_X / V_BS, for the mismatch rows |
 | shaper_dc | benches/blocks/shaper_dc.sp | Both shapers' DC transfer at 16 codes, biased from the reference and driven from the DAC: fitted alpha/gamma, beta, delta and phi |
 | shaper_headroom | benches/blocks/shaper_headroom.sp | Overdrive and saturation margin of every shaper device at codes 0 and 127, read by name from the shapers' schematic cores (the extraction adds capacitance only); the least overdrive of the square-law devices |
-| shaper_step | benches/blocks/shaper_step.sp | Mid-interval residue of code steps and octant boundaries at 31 ns |
+| shaper_step | benches/blocks/shaper_step.sp, post benches/shaper_step_post.py | Residue 31 ns after the code edge of the fclk/64 steps (the row) and of 16, 32 and 64-code steps each way, for both outputs, both shapers' sums, tri against ref_s, the sine pair's common source, the copy mirror and every follower's drain and source |
 | core_static | benches/core_static.sp, post benches/core_static_post.py | The core's settled transfer at every code and octant (a 2^14 tuning word held 125 ns a state), its sine SFDR (core configuration) |
-| model | benches/model.py (command) | At the run's corner, from the five cells: every state held one clock in the order tw = 2^14 visits them (settled outputs and the DAC's triangle), a tw = 2^17 run for the residue of 8-code steps and octant entries, the model in Icarus at fclk/64 and at tw = 2^14, and the whole bench for the comparison; sfdr_delta_db, thd_pct, inl_max_lsb, sfdr_tw14_dbc |
+| model | benches/model.py (command) | At the run's corner, from the five cells: every state held one clock in the order tw = 2^14 visits them (settled outputs and the DAC's triangle), runs at tw = 2^17 to 2^20 for the residue shares of 8, 16, 32 and 64-code steps and of octant entries, the model in Icarus at fclk/64 and at tw = 2^14, and the whole bench for the comparison; sfdr_delta_db, thd_pct, inl_max_lsb, sfdr_tw14_dbc |
 | logic | benches/logic.py (command) | Self-checking testbench of the model in Verilator (tw 0, 1, 2^14, 2^18, 2^23, 2^24 - 1 and 64 seeded random words, en dropped and rst_n asserted mid-burst; d, sel, the signs and the model's output sign and octant each cycle) and the reset test in Icarus (no x or z on any output after reset); failures |
 | flow | benches/flow.py, flow/ (command) | The stock OpenROAD flow on sky130hd at 16 MHz, CORNERS = slow fast, then OpenSTA on the routed design with each corner's Liberty alone, 5% derate and the routed parasitics; route_violations and the four slacks |
 | noise | benches/noise.sp | .noise at codes 0, 64 and 127 with each shaper selected, both outputs, integrated from 977 Hz to 8 MHz, with the loads' 4kT/R_L added through their transimpedance from an AC run (the kit's res_high_po is noiseless in .noise); the worst |
-| design benches | benches/design.toml | Reference start, DAC wake, DAC powered down, shaper headroom, combiner routing, and the crossing corners, outside CI |
+| design benches | benches/design.toml | Reference start, DAC wake, DAC powered down, shaper headroom, combiner routing, the supply current of every branch (power_branches), and the crossing corners, outside CI; the whole bench at another tuning word with `--at tw=N` |
 
 Clock, reset, enable and the logic outputs reach the analog blocks through kit standard-cell buffers (sky130_fd_sc_hd) with real edges, the tuning word through resistors, and each output pair is loaded by a modelled next-stage input (benches/rebquad_next_stage.spice: a 0.97 pF MIM capacitor on each input and a pfet_01v8_lvt input pair on its own supply).
 
@@ -149,14 +149,13 @@ Clock, reset, enable and the logic outputs reach the analog blocks through kit s
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each missed row with its worst figure. The main open points of the circuit are these:
 
-- The dual shaper does not track by ratio over the corners. The lvt card's mobility rises with the gate field, and the sine pair and the reference follow a slope of the law while the squarer follows its curvature, so delta drifts by about a V_r / 2 (a near 0.8 per volt) as V_r scales with 1/(k'R). Delta runs from -3.0% to +5.7% and alpha/gamma from -1.75% to +1.35%, so the sine SFDR at slow_cold and fast_hot is 42 to 43.5 dBc rather than 45, and the core's static transfer misses the shaper share of the margin at both corners. Square B falls to 0.061 V of overdrive at code 127 at slow_cold. Thirteen attempts are recorded in doc/design_notes.md. The closest, a squarer that samples its law at two densities as the reference does, gave a delta spread of 2.6% at DC but needs 68 uA more than the power budget leaves, two more follower loops and new feed ports.
-- The shaper's mismatch is about three times its budget a sigma. The tt mismatch run still holds 41.6 dBc in its worst sample, but at the corners 8 of 30 samples at slow_cold and 3 of 30 at fast_hot fall under 40 dBc (doc/yield.md, extracted core), with the third and fifth harmonics limiting.
-- The followers' devices stay one finger each, because every two-finger squarer widened the delta spread or broke the follower loops, so A and B are interdigitated in stacked well islands rather than common-centroid.
-- The wake overshoot reaches 1.225 at slow_cold, and the step residue at 31 ns is about twice its row.
-- The stability bench builds its loops from schematic subcircuits (the cosine's follower, the sine cell's core with the bank diode, the reference's loop), while the rest of the IP is simulated as in the sign-off. The bank diode is opened in a second sine core biased from a second reference, with its outputs into avss.
-- The model starts settled when en rises, so its records say nothing of the wake. Its residue shares are fitted at 8-code steps, so the sweep's SFDR above about 300 kHz, where steps reach 32 to 128 codes, is an extrapolation (doc/sweep.csv). Its THD at fclk/64 is 0.72%, above the 0.3% stretch row.
-
-The crossing runs (`make crossings`, doc/crossings.md, schematic) keep every block working at ss with 1.98 V and -40 C, ff with 1.62 V and 85 C, and both crossings of passives against transistors, with the sine SFDR at 41.1 dBc or more. The wake overshoot exceeds 1.2 at both ss crossings, which is listed.
+- The two-density squarer tracks the sine pair over the corners (delta spreads 2.2% against 8.7% with one density), but its dense follower A2 sits about 2 V_r above follower A and runs out of headroom at 1.62 V when the devices are fast and hot or the resistors low. At ff, 85 C, 1.62 V and at ss, -40 C, 1.62 V with low R and C (crossing runs, schematic) the sine SFDR falls to 25.4 and 33.6 dBc. No dense ratio that fits stays inside the power row, so the case is listed.
+- The drawn core costs 2.2 to 2.6 dB of sine SFDR against its schematic, most of it in the cosine cell's dynamics, so slow_cold reads 44.4 dBc against the 45 dBc aim, and tt stays under the 50 dBc stretch row.
+- The shaper parameters still move with the corner (delta -2.5% and phi +0.014 at slow_cold), and square B keeps only 0.045 V of overdrive at code 127 at slow_cold.
+- The shaper's mismatch is two to four times its budget a sigma (alpha/gamma 1.10%, delta 1.21%).
+- The step residue at 31 ns is about three times its row, set by the sine pair's common source and follower A's loop, and the whole circuit at tw = 2^19 gives 34.7 to 38.4 dBc.
+- The stability bench builds its loops from schematic subcircuits (the cosine's core, the sine cell's core with the bank diode, the reference's loop), while the rest of the IP is simulated as in the sign-off. The bank diode is opened in a second sine core biased from a second reference, with its outputs into avss.
+- The model starts settled when en rises, so its records say nothing of the wake. Above 1 MHz (tw = 2^20), where steps exceed 64 codes, its shares are held at their 64-code values.
 
 ## Run time
 

@@ -14,7 +14,7 @@ clk, rst_n, en, tw[23:0]
  [logic: accumulator, octant decoder] --d[6:0]--> [DAC + resistor string] --tri, ref_s, ref_c--+
         |  sel, neg_sin, neg_cos                        ^ ib_dac                              |
         |                                               |                  +-----------------+------------+
-        |                                      [reference] --ib_core--> [sine shaper + bias bank] --i_cos1..3--> [cosine shaper]
+        |                                      [reference] --ib_core--> [sine shaper + bias bank] --i_cos1..6--> [cosine shaper]
         |                                                                   s_p s_n  c_p (bank constant)      c_p c_n
         +------------------------------------------------------------> [octant combiner + res_high_po loads]
                                                                           sin_p sin_n cos_p cos_n --> next stage

@@ -266,3 +266,25 @@ The step residue row was first put down to the triangle's own settling. shaper_s
 - The followers do not slew at 64-code steps. Follower A's drain moves by 20 to 35 mV and falls at no more than 3 to 5 mV/ns, and square A's half-time grows only from 11.3 to 12.2 ns at tt between the 16 and the 64-code step.
 
 The model now fits its shares on runs of 8, 16, 32 and 64-code steps (tw = 2^17 to 2^20) and takes the shares at each edge's code step, linear between the fitted sizes. On the single-density core the shares barely moved with the step (sine shaper 0.089 to 0.093, cosine shaper 0.183 to 0.223 and loads 0.050 to 0.044 at tt), and the model tracked the whole circuit at tw = 2^19 within 0.9 dB at every corner. A model with the 8-code shares alone already falls about 11 dB an octave, so the fall from 49.0 to 38.1 dBc between 2^18 and 2^19 is what settling with these shares gives in the folded shaper, not slewing. With the two-density core the whole circuit at tw = 2^19 gives 36.3, 34.7 and 38.4 dBc at tt, slow_cold and fast_hot (`signoff sim signoff/rebquad.toml whole --at tw=524288 --samples 0`, extracted core, commit e6604d0), against 38.1, 35.1 and 42.5 dBc for the single-density core, so the 40 dBc aim at 2^19 is missed. The sine pair's common source sets the sine's share, and follower A's loop and the copy mirrors the cosine's.
+
+## Mismatch of the two-density squarer and of the DAC
+
+The sign-off run of commit 0d6ef43 (extracted core, 30 fixed-seed samples at tt) missed two mismatch rows that the single-density core had met: the sine SFDR over the mismatch run fell to 37.76 dBc in sample 23 (fifth harmonic), against 38 dBc, and the DAC's array against its input mirror read 0.339% per sigma, against the project's 0.25%. Sample 23 is also the worst of `make yield` at slow_cold (35.79 dBc) and at fast_hot (41.00 dBc).
+
+The sine SFDR over mismatch follows alpha/gamma, the cosine's amplitude against the sine's, which moves the gain from octant to octant. Every attempt below changed one group of devices, and the kit's draws stay with each device, so the other devices kept their values from run to run (shaper_dc, schematic, 30 samples at tt; alpha/gamma sigma, then delta sigma):
+
+| Attempt | alpha/gamma | delta |
+|---|---|---|
+| As built | 0.921% | 1.205% |
+| Follower sinks 8/8 (dense 8.4/8), the same area at twice the overdrive | 0.916% | 1.190% |
+| Complement mirrors 20/4 into 40/4, four times the area | 0.785% | 1.101% |
+| Main followers' replica, square and copy 14.68/8 and 7.34/8, four times the area | 0.798% | 1.183% |
+| Bank units of the tail, sum trims and both cosine constants 6/8, four times the area | 0.971% | 1.320% |
+
+From these, the complement mirrors give about 0.56% of the alpha/gamma sigma and the main followers about 0.53%, and the rest (the dense followers, the sinks, the bank) about 0.51%; the bank's units give little. The dense followers at four times the area moved the first two-density cut from 0.84% to 0.78% (two-density squarer above). With the mirrors and both pairs of followers at four times the area the estimate is near 0.5%, still twice the 0.25% row, and each costs speed: four times the mirror's gate capacitance at the same W/L puts its pole near 12 ns, and larger squarer devices slowed the follower loops before (larger squarer devices destabilise the followers, above). None of these is built, and the sine_sfdr_mismatch row stands in signoff/pending with 37.76 dBc.
+
+The DAC's ratio error is set by the 25 input units against the 257 half-LSB units of the array, so the input mirror carries most of it. Units of 1/12 gave 0.231% per sigma and units of 1/16 0.176% (bias_ratio, 30 samples at tt), but the array's gate line then woke slower, and ref_start at slow_cold rose from 1.625 us to 3.06 and 4.56 us (whole, slow_cold, extracted core), against 2 us. Units of 1/10 had given 2.31 us (bias path mismatch, above). Doubling the input units at the same unit current would cut the sigma to about 0.25% at 10 uA more from the reference. The row stands in signoff/pending with 0.339%.
+
+## Logic bench width warning
+
+The model's code step was taken as the difference of two 7-bit codes and assigned to an int, which Verilator reported as WIDTHEXPAND and stopped on, so the logic row and the fault case that reads the logic bench failed in the sign-off run of commit 0d6ef43. The step is now formed from the two codes cast to int, then its magnitude.
