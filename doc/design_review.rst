@@ -546,5 +546,6 @@ column were made here afterwards.
        four feedback loops to every run.
      - Medium
      - Measured on the clean-clone CI run, held to two cores and recorded in
-       the README.
+       the README: 76.8 minutes and 142.7 CPU minutes on commit b030d68, within
+       the 90 minutes and 150 CPU minutes allowed.
      - The README's run-time section.

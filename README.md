@@ -1,6 +1,6 @@
 # rebquad
 
-rebquad is a quadrature sine and cosine excitation source for an impedance-sensing front end on SKY130 (1.8 V devices, 1.62 to 1.98 V, -40 to 85 C, 16 MHz clock). It is a ROM-less direct digital synthesizer. A phase accumulator and an octant decoder fold the phase into [0, pi/4], a 7-bit current-steering DAC draws that folded phase as a voltage triangle on a resistor string, a PMOS differential-pair sine shaper and a PMOS squarer cosine shaper turn the triangle into the first octant of sine and cosine, and an NMOS current-switch combiner routes the four shaper currents to res_high_po loads with the right sign for each octant. Every bias current comes from one square-law reference whose resistor is of the string's type, so the ratio of triangle span to shaper overdrive rests on resistor and device ratios alone, free of mu_p, Cox and Vth. Both shapers present the same constant sum current, so a swap at an octant boundary moves no output node. The IP sleeps between bursts and wakes on en. A real-number SystemVerilog model, whose tables come from simulations of the five cells at the corner in use, runs the logic's RTL for long spectra, and doc/datasheet.md is the datasheet.
+rebquad is a quadrature sine and cosine excitation source for an impedance-sensing front end on SKY130 (1.8 V devices, 1.62 to 1.98 V, -40 to 85 C, 16 MHz clock). It is a ROM-less direct digital synthesizer. A phase accumulator and an octant decoder fold the phase into [0, pi/4], a 7-bit current-steering DAC draws that folded phase as a voltage triangle on a resistor string, a PMOS differential-pair sine shaper and a PMOS squarer cosine shaper, which samples the square law at two densities so that its curvature tracks the pair over the corners, turn the triangle into the first octant of sine and cosine, and an NMOS current-switch combiner routes the four shaper currents to res_high_po loads with the right sign for each octant. Every bias current comes from one square-law reference whose resistor is of the string's type, so the ratio of triangle span to shaper overdrive rests on resistor and device ratios alone, free of mu_p, Cox and Vth. Both shapers present the same constant sum current, so a swap at an octant boundary moves no output node. The IP sleeps between bursts and wakes on en. A real-number SystemVerilog model, whose tables come from simulations of the five cells at the corner in use, runs the logic's RTL for long spectra, and doc/datasheet.md is the datasheet.
 
 ```
 clk, rst_n, en, tw[23:0]
@@ -16,48 +16,50 @@ clk, rst_n, en, tw[23:0]
 
 ## Results
 
-The extracted column comes from the `signoff run signoff/rebquad.toml` of `.ci/run` on a clean clone, run with Debian's own python3 first on PATH and an empty HOME (two runs, commits 5902dc9 and faf0717, on the same sources and with the same figures), with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners on the same circuit, before the clipping figure changed; the mismatch run was not repeated on the schematic. The shaper_headroom bench reads its devices by name from the shapers' schematic cores in every run, because the extraction adds capacitance only and leaves the operating point alone. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/.
+The extracted column comes from the `signoff run signoff/rebquad.toml` of `.ci/run` on a clean clone of commit b030d68 (SIGNOFF OPEN), run with Debian's own python3 first on PATH and an empty HOME, held to two cores, with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners on the same commit; the mismatch run was not repeated on the schematic. The stability, shaper_dc and shaper_headroom benches build the shapers from their schematic cores in every run, because they open loops or read devices by name, and the extraction adds capacitance only. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/. The two-density squarer's circuit is the same in commits e6604d0, 0d6ef43 and b030d68, so the runs of the first two named below hold for it.
 
 | Row | Limit | Schematic (worst, where) | Extracted core (worst, where) | Status |
 |---|---|---|---|---|
-| Sine SFDR at fclk/64, typical | at least 45 dBc | 49.1 dBc | 49.0 dBc | met |
-| Sine SFDR, every corner | at least 40 dBc | 42.7 dBc, slow_cold and fast_hot | 42.1 dBc, fast_hot (43.5 at slow_cold) | met |
-| Sine SFDR over the mismatch run | at least 38 dBc | not run | 41.6 dBc, sample 24 | met |
-| Sine SFDR over 30 samples at slow_cold and fast_hot (`make yield`, outside CI) | at least 40 dBc (every corner) | not run | 36.1 dBc at slow_cold (8 of 30 under 40), 38.2 at fast_hot (3 of 30) | missed |
-| Sine SFDR after extraction (stretch) | at least 50 dBc | not run | 49.0 dBc, tt | missed (stretch) |
-| Quadrature phase error, mismatch run | within 1.5 deg | not run | 0.0072 deg, sample 5 | met |
-| Cosine to sine amplitude, mismatch run | within 2% | not run | -0.30%, sample 25 | met |
-| Sine peak over its typical value | 0.6 to 1.5 | 0.808 slow_cold, 1.119 fast_hot | 0.805 slow_cold, 1.122 fast_hot | met |
-| Peak compression at 1.62 V, slow and cold | at most 1% | not run with the present figure | 0.954% | met |
-| Output peaks from 3 us after enable | within 1% | 0.006% | 0.018%, slow_cold | met |
-| Reference start, enable to 1% of V(ref_c) | at most 2 us | 1.63 us, slow_cold | 1.81 us, slow_cold | met |
-| Reference start while avdd ramps, en high | at most 2 us | not run | 0.81 us, slow_cold (ramp bench) | met |
-| Loop stability, each loop in turn (two followers, the bank's cascoded diode) | at least 45 deg | not run | 53.3 deg, fast_hot (bank diode 83.5 deg or more) | met |
-| Reference loop, peak returned gain (own row) | at most -3 dB | not run | -4.5 dB, slow_cold (the reference is schematic in every run) | met |
-| Analog power, enabled | at most 600 uW | 545.3 uW | 545.6 uW, tt | met |
+| Sine SFDR at fclk/64, typical | at least 45 dBc | 49.47 dBc | 47.02 dBc | met |
+| Sine SFDR, every corner | at least 40 dBc | 46.60 dBc, slow_cold (51.26 at fast_hot) | 44.36 dBc, slow_cold (48.65 at fast_hot) | met; the 45 dBc aim at slow_cold is pending |
+| Sine SFDR over the mismatch run | at least 38 dBc | not run | 37.76 dBc, sample 23 (fifth harmonic; median 44.8) | missed, pending |
+| Sine SFDR over 30 samples at slow_cold and fast_hot (`make yield`, outside CI, commit 0d6ef43) | at least 40 dBc (every corner) | not run | 35.79 dBc at slow_cold (5 of 30 under 40), 41.00 at fast_hot (none under 40) | missed at slow_cold, pending |
+| Sine SFDR after extraction (stretch) | at least 50 dBc | not run | 47.02 dBc, tt | missed (stretch) |
+| Quadrature phase error, mismatch run | within 1.5 deg | not run | 0.0075 deg, sample 14 | met |
+| Cosine to sine amplitude, mismatch run | within 2% | not run | -0.22%, sample 18 | met |
+| Sine peak over its typical value | 0.6 to 1.5 | 0.793 slow_cold, 1.137 fast_hot | 0.791 slow_cold, 1.140 fast_hot | met |
+| Peak compression at 1.62 V, slow and cold | at most 1% | 0.587% | 0.836% | met |
+| Output peaks from 3 us after enable | within 1% | 0.0041%, slow_cold | 0.018%, slow_cold | met |
+| Reference start, enable to 1% of V(ref_c) | at most 2 us | 1.625 us, slow_cold | 1.625 us, slow_cold | met |
+| Reference start while avdd ramps, en high | at most 2 us | not run | 0.82 us, slow_cold (ramp bench) | met |
+| Loop stability, each loop in turn (four followers, the bank's cascoded diode) | at least 45 deg | 51.3 deg, fast_hot (stability bench, schematic subcircuits) | same bench | met |
+| Reference loop, peak returned gain (own row) | at most -3 dB | -4.52 dB, slow_cold (the reference is schematic in every run) | same bench | met |
+| Analog power, enabled | at most 600 uW | 579.3 uW | 579.7 uW, tt | met |
 | Analog current, powered down | at most 1 uA | not run | 83 nA, fast_hot (off bench) | met |
-| Output common-mode step (own row) | at most 10 mV | 5.0 mV, fast_hot | 4.9 mV, fast_hot | met |
-| Wake overshoot (own row) | at most 1.2 | 1.243, slow_cold | 1.225, slow_cold | missed |
-| DAC INL over all 128 codes (own row) | at most 0.25 LSB | not run | 0.0009 LSB, tt | met |
-| Shaper parameters at the corners (own rows) | alpha/gamma 0.3%, beta and delta 1%, phi 0.003 | not run | alpha/gamma -1.75% slow_cold, delta +5.7% fast_hot, phi -0.0051 fast_hot; beta -0.61% met | missed |
-| Shaper mismatch, one sigma (own rows) | alpha/gamma 0.25%, beta and delta 0.4% | not run | 0.83%, 0.84%, 1.09% (0.94%, 0.83%, 1.09% in the run of 91d21c3, whose shaper_dc deck places the shapers after the fixture's loads) | missed |
-| Least overdrive of the square-law shaper devices at codes 0 and 127 (own row) | at least 0.1 V | 0.061 V, slow_cold (square B; 0.101 tt, 0.144 fast_hot) | same bench, schematic cores | missed |
-| Step residue at 31 ns (own row) | at most 1e-3 of I0 | not run | 2.2e-3, tt | missed |
-| Reference and DAC mismatch, one sigma (own rows) | 0.25%, 0.25%, 0.35% | 0.245%, 0.33%, 0.42% (bias_ratio) | not run | DAC met, the others missed |
-| Core static transfer SFDR (core configuration) | at least 48.1 dBc | not run | 52.2 tt, 44.9 slow_cold, 42.3 fast_hot | missed at the corners |
-| Model SFDR less transistor SFDR, fclk/64, tt | within 3 dB | not run | +1.49 dB (model 50.46, transistors 48.97 dBc; model bench) | met |
-| Model THD at fclk/64 (stretch) | at most 0.3% | not run | 0.72% (model) | missed (stretch) |
-| Model INL over all 128 codes (own row) | at most 0.25 LSB | not run | 0.021 LSB, tt (model bench) | met |
-| Model SFDR at tw = 2^14 (own row) | at least 40 dBc | not run | 52.2 dBc, tt (model) | met |
+| Output common-mode step (own row) | at most 10 mV | 4.41 mV, slow_cold | 4.89 mV, fast_hot | met |
+| Wake overshoot (own row) | at most 1.2 | 1.115, fast_hot | 1.013, fast_hot | met |
+| DAC INL over all 128 codes (own row) | at most 0.25 LSB | 0.0009 LSB, tt (dac_step) | same bench | met |
+| Shaper parameters at the corners (own rows) | alpha/gamma 0.3%, beta and delta 1%, phi 0.003 | alpha/gamma +0.59% fast_hot, delta -2.51% slow_cold, phi +0.0136 slow_cold; beta -0.61% met (shaper_dc) | same bench | missed, pending |
+| Shaper mismatch, one sigma (own rows) | alpha/gamma 0.25%, beta and delta 0.4% | 1.10%, 0.75%, 1.21% (shaper_dc, 30 samples at tt) | same bench | missed, pending |
+| Least overdrive of the square-law shaper devices at codes 0 and 127 (own row) | at least 0.1 V | 0.045 V, slow_cold (square B; 0.078 tt, 0.116 fast_hot) | same bench | missed, pending |
+| Step residue at 31 ns (own row) | at most 1e-3 of I0 | not run | 3.60e-3, fast_hot (2.83e-3 tt, 2.43e-3 slow_cold) | missed, pending |
+| Reference and DAC mismatch, one sigma (own rows) | DAC 0.25%, reference 0.25%, path 0.35% | 0.339%, 0.332%, 0.459% (bias_ratio, 30 samples at tt) | same bench | missed, pending |
+| Core static transfer SFDR (core configuration) | at least 48.1 dBc | not run | 63.9 tt, 60.6 slow_cold, 54.9 fast_hot | met |
+| Model SFDR less transistor SFDR, fclk/64, tt | within 3 dB | not run | +1.66 dB (model bench) | met |
+| Model THD at fclk/64 (stretch) | at most 0.3% | not run | 0.88% (model) | missed (stretch) |
+| Model INL over all 128 codes (own row) | at most 0.25 LSB | not run | 0.017 LSB, tt (model bench) | met |
+| Model SFDR at tw = 2^14 (own row) | at least 40 dBc | not run | 64.2 dBc, tt (model) | met |
 | Logic bench and reset test | no failure | not applicable | 0 failures (RTL, logic bench) | met |
 | Routed logic: violations, setup and hold slack at slow and fast | 0, at least 0 ns | not applicable | 0; 26.58 and 0.60 ns slow, 29.67 and 0.19 ns fast (routed logic, flow bench) | met |
-| Output noise, 977 Hz to 8 MHz (own row, estimate) | at most 500 uV rms | not run | 253 uV, fast_hot (236 at tt, of which the loads give 44.6 uV; noise bench) | met |
+| Output noise, 977 Hz to 8 MHz (own row, estimate) | at most 500 uV rms | not run | 298 uV, fast_hot (281 at tt; noise bench) | met |
 
-The core configuration (`signoff run signoff/rebquad_core.toml`) finds no DRC violation in the three drawn cells, matches each layout to its schematic (sine 26 devices and 12 ports, cosine 23 and 10, combiner 86 and 14), and extracts 6.7 pF of wiring in the sine cell, 0.31 pF in the cosine and 0.39 pF in the combiner. The cells measure 50192, 8510 and 7218 um^2. Its layout fault (a missing via in the combiner's gate cells) is caught by LVS. The main configuration holds the other three faults: the cosine follower without its Miller capacitor is caught by loop_stability at -54 deg, one half-LSB unit left out of DAC bit 5 by model_inl (0.34 LSB expected from the weights), and neg_cos decoded from octant bits 2 and 0 by the logic bench. The sign-off run reports all three caught.
+Outside CI, the whole circuit at tw = 2^19 gives 36.3, 34.7 and 38.4 dBc at tt, slow_cold and fast_hot against a 40 dBc aim (`signoff sim signoff/rebquad.toml whole --at tw=524288 --samples 0`, extracted core, commit e6604d0), and the crossing runs (`make crossings`, schematic, commit e6604d0, doc/crossings.md) give 25.4 dBc at ff, 85 C, 1.62 V and a wake_peak_ratio of 1.55 at ff, 85 C, 1.98 V with high R and C; all three stand in signoff/pending.
+
+The core configuration (`signoff run signoff/rebquad_core.toml`, SIGNOFF PASS in the same `.ci/run`) finds no DRC violation in the three drawn cells, matches each layout to its schematic (sine 32 devices and 15 ports, cosine 43 and 13, combiner 86 and 14), and extracts 8.56 pF of wiring in the sine cell, 0.63 pF in the cosine and 0.39 pF in the combiner. The cells measure 60076, 9156 and 7218 um^2. Its layout fault (a missing via in the combiner's gate cells) is caught by LVS. The main configuration holds the other three faults: the cosine follower without its Miller capacitor is caught by loop_stability at -57.9 deg, one half-LSB unit left out of DAC bit 5 by model_inl (0.345 LSB), and neg_cos decoded from octant bits 2 and 0 by the logic bench. The sign-off run reports all three caught.
 
 ![Whole circuit at tt, extracted core](doc/whole_spectrum_tt.png)
 
-The plot above was made by benches/plot_spectrum.py from the tt run of a sign-off run of the same sources, which gave the same 48.97 dBc. The typical differential sine peak is 252.4 mV (whole bench, tt, extracted core), the value that peak_ratio divides by. The schematic run divided by the first cut's 248.6 mV, so its ratios in the table are its sine peaks (203.8 and 282.5 mV at slow_cold and fast_hot) over 252.4 mV. The time constant of tri against ref_s is 3.4 ns at tt (whole bench, schematic). The dual-shaper fit gives 68.95 dBc with continuous phase and 67.90 dBc at fclk/64 with the 7-bit fold (`make budget`, from the fitted parameters in the thesis on direct digital frequency synthesis with triangular to sine shapers, section 3.3.1).
+The plot above was made by benches/plot_spectrum.py from the tt run of the same sign-off run (47.02 dBc). peak_ratio divides by the typical differential sine peak of an earlier run of the whole bench (tt, extracted core): the typical differential sine peak is 252.4 mV there, and 253.0 mV in this run. The time constant of tri against ref_s is 3.9 ns at tt (same run). The dual-shaper fit gives 68.95 dBc with continuous phase and 67.90 dBc at fclk/64 with the 7-bit fold (`make budget`, from the fitted parameters in the thesis on direct digital frequency synthesis with triangular to sine shapers, section 3.3.1).
 
 Spur margin left after the fit, split in the ratio of the first estimates (`make budget`):
 
@@ -67,7 +69,7 @@ Spur margin left after the fit, split in the ratio of the first estimates (`make
 | Shaper square-law error and mismatch | 3.95e-3 | 9.22e-3 |
 | Switch glitch and triangle settling | 0.56e-3 | 1.32e-3 |
 
-The kit's res_generic_nd has no mismatch in its model, so the string's ratios are a hand estimate: about 0.13% per sigma for R_tri against the reference's R (`make budget`), which adds to the simulated 0.42% of the reference and DAC.
+The kit's res_generic_nd has no mismatch in its model, so the string's ratios are a hand estimate: about 0.13% per sigma for R_tri against the reference's R (`make budget`), which adds to the simulated 0.46% of the reference and DAC (bias_ratio, same run).
 
 ## Set-up and use
 
@@ -152,14 +154,15 @@ Everything not met or not built stands in `signoff/pending`, which CI prints, ea
 - The two-density squarer tracks the sine pair over the corners (delta spreads 2.2% against 8.7% with one density), but its dense follower A2 sits about 2 V_r above follower A and runs out of headroom at 1.62 V when the devices are fast and hot or the resistors low. At ff, 85 C, 1.62 V and at ss, -40 C, 1.62 V with low R and C (crossing runs, schematic) the sine SFDR falls to 25.4 and 33.6 dBc. No dense ratio that fits stays inside the power row, so the case is listed.
 - The drawn core costs 2.2 to 2.6 dB of sine SFDR against its schematic, most of it in the cosine cell's dynamics, so slow_cold reads 44.4 dBc against the 45 dBc aim, and tt stays under the 50 dBc stretch row.
 - The shaper parameters still move with the corner (delta -2.5% and phi +0.014 at slow_cold), and square B keeps only 0.045 V of overdrive at code 127 at slow_cold.
-- The shaper's mismatch is two to four times its budget a sigma (alpha/gamma 1.10%, delta 1.21%).
+- The shaper's mismatch is two to four times its budget a sigma (alpha/gamma 1.10%, delta 1.21%), so the sine SFDR over the mismatch run reaches 37.76 dBc in its worst sample against 38 dBc, and `make yield` puts 5 of 30 samples under 40 dBc at slow_cold. The complement mirrors, the main followers and the rest give about equal shares; four times the area on either of the first two takes about 15% off the sigma and costs their speed.
+- The DAC's array against its input mirror spreads 0.339% per sigma against 0.25%. Longer units meet it but wake the array's gate line past the 2 us start row.
 - The step residue at 31 ns is about three times its row, set by the sine pair's common source and follower A's loop, and the whole circuit at tw = 2^19 gives 34.7 to 38.4 dBc.
 - The stability bench builds its loops from schematic subcircuits (the cosine's core, the sine cell's core with the bank diode, the reference's loop), while the rest of the IP is simulated as in the sign-off. The bank diode is opened in a second sine core biased from a second reference, with its outputs into avss.
 - The model starts settled when en rises, so its records say nothing of the wake. Above 1 MHz (tw = 2^20), where steps exceed 64 codes, its shares are held at their 64-code values.
 
 ## Run time
 
-One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 2.6 CPU minutes alone on the machine (157 s of user and system time for `signoff sim signoff/rebquad.toml whole --corner tt -j 1`, commit faf0717). The same run on the first cut's settings (sparse solver, 25 us) took 2.4 CPU minutes alone on the first cut's schematic, and the solver and length alone took a sixth off it while every figure stayed within 0.01 dB or 0.1% of its limit. With one device a finger, the extracted run took 10.3 CPU minutes, so `make extract` merges the fingers. The whole of `.ci/run` on a clean clone with an empty HOME and Debian's own python3 first on PATH, with the model, logic, flow, noise and headroom benches and the four faults, took 25.0 and 24.8 minutes of wall time and 127.2 and 131.5 CPU minutes (user and system time of the run and its children) alone on 8 cores (commits faf0717 and 91d21c3), within the 150 CPU minutes we allow it, so we expect a little over an hour on a 2-core machine. An earlier run of the same sources (commit 5902dc9) shared the machine with `make yield` and took 38.1 minutes and 164.5 CPU minutes, because processes that share a core are charged more CPU time. `make yield` took 64 minutes of wall time and 204 CPU minutes on 4 cores. One model bench at tt takes about 5.5 CPU minutes (settled states 2.1, step run 0.6, whole run 2.6), the flow bench about 2 and the logic bench 0.2.
+One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 3.3 CPU minutes alone on the machine (199 s of user and system time for `signoff sim signoff/rebquad.toml whole --corner tt -j 1 --samples 0`, commit b030d68), against 2.6 on the single-density core (commit faf0717). With one device a finger, the extracted run took 10.3 CPU minutes on the single-density core, so `make extract` merges the fingers. The whole of `.ci/run` on a clean clone of commit b030d68, with an empty HOME and Debian's own python3 first on PATH, held to two cores (`taskset -c 0,1 bash .ci/run`), took 76.8 minutes of wall time and 142.7 CPU minutes (user and system time of the run and its children), within the 90 minutes and 150 CPU minutes we allow it; the main configuration's spec check took 64 minutes of it and its three faults 7.6. For its first 32 minutes `make sweep` ran on the machine's other six cores. On the single-density core the same run took 70.7 minutes and 134 CPU minutes held to two cores, and 25.0 minutes and 127.2 CPU minutes alone on 8 cores (commits a6e91cd and faf0717); processes that share a busy machine are charged more CPU time. `make sweep`, with its set-up, took about 31 minutes of wall time on six cores (commit b030d68). The flow bench takes about 2 CPU minutes and the logic bench 0.2.
 
 ## Documents
 

@@ -283,7 +283,7 @@ The sine SFDR over mismatch follows alpha/gamma, the cosine's amplitude against 
 
 From these, the complement mirrors give about 0.56% of the alpha/gamma sigma and the main followers about 0.53%, and the rest (the dense followers, the sinks, the bank) about 0.51%; the bank's units give little. The dense followers at four times the area moved the first two-density cut from 0.84% to 0.78% (two-density squarer above). With the mirrors and both pairs of followers at four times the area the estimate is near 0.5%, still twice the 0.25% row, and each costs speed: four times the mirror's gate capacitance at the same W/L puts its pole near 12 ns, and larger squarer devices slowed the follower loops before (larger squarer devices destabilise the followers, above). None of these is built, and the sine_sfdr_mismatch row stands in signoff/pending with 37.76 dBc.
 
-The DAC's ratio error is set by the 25 input units against the 257 half-LSB units of the array, so the input mirror carries most of it. Units of 1/12 gave 0.231% per sigma and units of 1/16 0.176% (bias_ratio, 30 samples at tt), but the array's gate line then woke slower, and ref_start at slow_cold rose from 1.625 us to 3.06 and 4.56 us (whole, slow_cold, extracted core), against 2 us. Units of 1/10 had given 2.31 us (bias path mismatch, above). Doubling the input units at the same unit current would cut the sigma to about 0.25% at 10 uA more from the reference. The row stands in signoff/pending with 0.339%.
+The DAC's ratio error is set by the 25 input units against the 257 half-LSB units of the array, so the input mirror carries most of it. Units of 1/12 gave 0.231% per sigma and units of 1/16 0.176% (bias_ratio, 30 samples at tt), but the array's gate line then woke slower, and ref_start at slow_cold rose from 1.625 us to 3.06 and 4.56 us (whole, slow_cold, extracted core), against 2 us. Units of 1/10 had given 2.31 us (bias path mismatch, above). Doubling the input units at the same unit current would cut the sigma to about 0.25% at 10 uA more from the reference. The row stands in signoff/pending with 0.339%. In the same sign-off run the reference's ratio read 0.332% and the whole path 0.459%, against 0.33% and 0.42% when these devices were sized (bias path mismatch, above); a sigma over 30 samples moves by about 13% of itself from one draw to another.
 
 ## Logic bench width warning
 
