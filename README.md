@@ -162,7 +162,7 @@ Everything not met or not built stands in `signoff/pending`, which CI prints, ea
 
 ## Run time
 
-One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 3.3 CPU minutes alone on the machine (199 s of user and system time for `signoff sim signoff/rebquad.toml whole --corner tt -j 1 --samples 0`, commit b030d68), against 2.6 on the single-density core (commit faf0717). With one device a finger, the extracted run took 10.3 CPU minutes on the single-density core, so `make extract` merges the fingers. The whole of `.ci/run` on a clean clone of commit b030d68, with an empty HOME and Debian's own python3 first on PATH, held to two cores (`taskset -c 0,1 bash .ci/run`), took 76.8 minutes of wall time and 142.7 CPU minutes (user and system time of the run and its children), within the 90 minutes and 150 CPU minutes we allow it; the main configuration's spec check took 64 minutes of it and its three faults 7.6. For its first 32 minutes `make sweep` ran on the machine's other six cores. On the single-density core the same run took 70.7 minutes and 134 CPU minutes held to two cores, and 25.0 minutes and 127.2 CPU minutes alone on 8 cores (commits a6e91cd and faf0717); processes that share a busy machine are charged more CPU time. `make sweep`, with its set-up, took about 31 minutes of wall time on six cores (commit b030d68). The flow bench takes about 2 CPU minutes and the logic bench 0.2.
+One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 3.3 CPU minutes alone on the machine (199 s of user and system time for `signoff sim signoff/rebquad.toml whole --corner tt -j 1 --samples 0`, commit b030d68), against 2.6 on the single-density core (commit faf0717). With one device a finger, the extracted run took 10.3 CPU minutes on the single-density core, so `make extract` merges the fingers. The whole of `.ci/run` on a clean clone of commit b030d68, with an empty HOME and Debian's own python3 first on PATH, held to two cores (`taskset -c 0,1 bash .ci/run`), took 76.8 minutes of wall time and 142.7 CPU minutes (user and system time of the run and its children), within the 90 minutes and 150 CPU minutes we allow it; the main configuration's spec check took 64 minutes of it and its three faults 7.6. For its first 32 minutes `make sweep` ran on the machine's other six cores. The same run of commit 511cf33, whose sources differ only in documents, alone on the machine, took 70.4 minutes and 131.3 CPU minutes, with the same figures. On the single-density core the same run took 70.7 minutes and 134 CPU minutes held to two cores, and 25.0 minutes and 127.2 CPU minutes alone on 8 cores (commits a6e91cd and faf0717); processes that share a busy machine are charged more CPU time. `make sweep`, with its set-up, took about 31 minutes of wall time on six cores (commit b030d68). The flow bench takes about 2 CPU minutes and the logic bench 0.2.
 
 ## Documents
 

@@ -282,7 +282,7 @@ The sine SFDR over mismatch follows alpha/gamma, the cosine's amplitude against 
 | Main followers' replica, square and copy 14.68/8 and 7.34/8, four times the area | 0.798% | 1.183% |
 | Bank units of the tail, sum trims and both cosine constants 6/8, four times the area | 0.971% | 1.320% |
 
-From these, the complement mirrors give about 0.56% of the alpha/gamma sigma and the main followers about 0.53%, and the rest (the dense followers, the sinks, the bank) about 0.51%; the bank's units give little. The dense followers at four times the area moved the first two-density cut from 0.84% to 0.78% (two-density squarer above). With the mirrors and both pairs of followers at four times the area the estimate is near 0.5%, still twice the 0.25% row, and each costs speed. The mirrors of 20/4 into 40/4 kept the fitted parameters (alpha/gamma +0.27%, delta +0.18% at tt), but the whole circuit fell from 49.47 to 40.61 dBc at tt (whole, schematic, commit b030d68 with the mirrors changed), so that loss is the mirror's fourfold gate capacitance. The mirrors of 5/4 into 10/4 cut the sigma as far, but their diode lifts the copies' drains and moved alpha/gamma to +1.78% and delta to -2.63% at tt, and the whole circuit gave 44.05, 43.65 and 44.14 dBc at tt, slow_cold and fast_hot before any re-trim (same runs). Larger squarer devices slowed the follower loops before (larger squarer devices destabilise the followers, above). None of these is built, and the sine_sfdr_mismatch row stands in signoff/pending with 37.76 dBc. The mirrors at a higher overdrive, with the copies re-trimmed for their drain level, are the lead that remains.
+From these, the complement mirrors give about 0.56% of the alpha/gamma sigma and the main followers about 0.53%, and the rest (the dense followers, the sinks, the bank) about 0.51%; the bank's units give little. The dense followers at four times the area moved the first two-density cut from 0.84% to 0.78% (two-density squarer above). With the mirrors and both pairs of followers at four times the area the estimate is near 0.5%, still twice the 0.25% row, and each costs speed. The mirrors of 20/4 into 40/4 kept the fitted parameters (alpha/gamma +0.27%, delta +0.18% at tt), but the whole circuit fell from 49.47 to 40.61 dBc at tt (whole, schematic, commit b030d68 with the mirrors changed), so that loss is in the mirror's settling, with four times the gate capacitance on its gate line (the mirror's own time constant was not measured). The mirrors of 5/4 into 10/4 cut the sigma as far, but moved alpha/gamma to +1.78% and delta to -2.63% at tt (their diode, at twice the overdrive, raises the copies' drain level, which we take to be the cause; it was not read), and the whole circuit gave 44.05, 43.65 and 44.14 dBc at tt, slow_cold and fast_hot before any re-trim (same runs). Larger squarer devices slowed the follower loops before (larger squarer devices destabilise the followers, above). None of these is built, and the sine_sfdr_mismatch row stands in signoff/pending with 37.76 dBc. The mirrors at a higher overdrive, with the copies re-trimmed for their drain level, are the step still to try.
 
 The DAC's ratio error is set by the 25 input units against the 257 half-LSB units of the array, so the input mirror carries most of it. Units of 1/12 gave 0.231% per sigma and units of 1/16 0.176% (bias_ratio, 30 samples at tt), but the array's gate line then woke slower, and ref_start at slow_cold rose from 1.625 us to 3.06 and 4.56 us (whole, slow_cold, extracted core), against 2 us. Units of 1/10 had given 2.31 us (bias path mismatch, above). Doubling the input units at the same unit current would cut the sigma to about 0.25% at 10 uA more from the reference. The row stands in signoff/pending with 0.339%. In the same sign-off run the reference's ratio read 0.332% and the whole path 0.459%, against 0.33% and 0.42% when these devices were sized (bias path mismatch, above); a sigma over 30 samples moves by about 13% of itself from one draw to another.
 
