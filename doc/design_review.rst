@@ -507,13 +507,10 @@ column were made here afterwards.
        while the rail at 1.62 V leaves about 1.60 V, and a feed needs about
        0.145 V. The cosine segment is then wrong by tens of percent.
      - High
-     - None within the power row. The crossing runs confirm it: 25.4 dBc at
-       ff, 85 C, 1.62 V and 33.6 dBc at ss, -40 C, 1.62 V with low R and C
-       (schematic). An uncascoded feed gave 26.6 and 37.6 dBc. A density ratio
-       that fits needs about 2.5 times the follower current, and a triangle
-       referenced to avss a second string. The case is open in
-       signoff/pending.
-     - Crossing runs (doc/crossings.md); shaper_headroom at the crossings.
+     - Not fixed. It fails with any warm die at 1.62 V, typical and slow
+       devices too (28.5 and 31.2 dBc at 85 C, extracted). Three attempts
+       that lowered ref_c are in the design notes.
+     - sine_sfdr_low_supply_hot row; crossing runs.
    * - 2
      - The plan's own mismatch figures (alpha/gamma 0.84%, beta 0.98% and
        delta 1.37% per sigma) exceed its mismatch budget of 2.45e-3 of spur

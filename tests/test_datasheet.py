@@ -35,6 +35,15 @@ def test_spread_takes_tt_as_typical_in_either_order(tmp_path):
         assert (least, typical, greatest) == (42, 49, 49)
 
 
+def test_spread_takes_tt_devices_as_typical_at_a_rows_own_supply(tmp_path):
+    rows = ["sine_sfdr_low_supply_hot,tt dvdd=1.62 temp=85 vdd=1.62,31,dBc,x\n",
+            "sine_sfdr_low_supply_hot,slow_cold dvdd=1.62 temp=85 vdd=1.62,28,dBc,x\n",
+            "sine_sfdr_low_supply_hot,fast_hot dvdd=1.62 temp=85 vdd=1.62,25,dBc,x\n"]
+    for text in ("".join(rows), "".join(reversed(rows))):
+        values = datasheet.read_values(values_file(tmp_path, text))
+        assert datasheet.spread(values, "sine_sfdr_low_supply_hot")[:3] == (25, 31, 31)
+
+
 def test_spread_of_samples_uses_the_median_and_scales(tmp_path):
     text = "".join(f"amplitude_mismatch,tt sample {n},{value},%,x\n" for n, value in enumerate([0.3, -0.5, 0.1], 1))
     values = datasheet.read_values(values_file(tmp_path, text))

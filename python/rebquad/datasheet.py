@@ -20,6 +20,8 @@ CORE = ["rebquad_sine", "rebquad_cosine", "rebquad_combiner"]
 # parameter, conditions, row, scale, unit
 CHARACTERISTICS = [
     ("Sine SFDR, DC to fclk/2", "f0 = fclk/64, each corner", "sine_sfdr", 1.0, "dBc"),
+    ("Sine SFDR at 1.62 V and 85 C", "f0 = fclk/64, tt, ss and ff devices", "sine_sfdr_low_supply_hot", 1.0,
+     "dBc"),
     ("Sine SFDR, 30 mismatch samples", "f0 = fclk/64, tt", "sine_sfdr_mismatch", 1.0, "dBc"),
     ("Sine peak, differential", "f0 = fclk/64, each corner", "peak_ratio", 1e3 * TYPICAL_PEAK_V, "mV"),
     ("Peak compression", "slow_cold alone", "no_clipping", 1.0, "%"),
@@ -86,11 +88,12 @@ def figures_of(values, row):
 
 
 def spread(values, row, scale=1.0):
-    """(least, typical, greatest): typical is the tt figure, or the median of mismatch samples."""
+    """(least, typical, greatest): typical is the one figure at tt, also at a row's own supply and
+    temperature, or else the median, as of mismatch samples."""
     found = [(where, scale * value) for where, value in figures_of(values, row)]
     numbers = [value for _, value in found]
-    typical = [value for where, value in found if where == "tt"]
-    middle = typical[0] if typical else statistics.median(numbers)
+    typical = [value for where, value in found if where.split()[0] == "tt"]
+    middle = typical[0] if len(typical) == 1 else statistics.median(numbers)
     return min(numbers), middle, max(numbers), [where for where, _ in found]
 
 

@@ -22,6 +22,7 @@ The extracted column comes from the `signoff run signoff/rebquad.toml` of `.ci/r
 |---|---|---|---|---|
 | Sine SFDR at fclk/64, typical | at least 45 dBc | 49.47 dBc | 47.02 dBc | met |
 | Sine SFDR, every corner | at least 40 dBc | 46.60 dBc, slow_cold (51.26 at fast_hot) | 44.36 dBc, slow_cold (48.65 at fast_hot) | met; the 45 dBc aim at slow_cold is pending |
+| Sine SFDR at 1.62 V and 85 C, typical, slow and fast devices with their R and C (own row) | at least 40 dBc | not run | 25.23 dBc with fast devices (28.53 typical, 31.21 slow; fifth harmonic) | missed, pending |
 | Sine SFDR over the mismatch run | at least 38 dBc | not run | 37.76 dBc, sample 23 (fifth harmonic; median 44.8) | missed, pending |
 | Sine SFDR over 30 samples at slow_cold and fast_hot (`make yield`, outside CI, commit 0d6ef43) | at least 40 dBc (every corner) | not run | 35.79 dBc at slow_cold (5 of 30 under 40), 41.00 at fast_hot (none under 40) | missed at slow_cold, pending |
 | Sine SFDR after extraction (stretch) | at least 50 dBc | not run | 47.02 dBc, tt | missed (stretch) |
@@ -53,7 +54,7 @@ The extracted column comes from the `signoff run signoff/rebquad.toml` of `.ci/r
 | Routed logic: violations, setup and hold slack at slow and fast | 0, at least 0 ns | not applicable | 0; 26.58 and 0.60 ns slow, 29.67 and 0.19 ns fast (routed logic, flow bench) | met |
 | Output noise, 977 Hz to 8 MHz (own row, estimate) | at most 500 uV rms | not run | 298 uV, fast_hot (281 at tt; noise bench) | met |
 
-Outside CI, the whole circuit at tw = 2^19 gives 36.3, 34.7 and 38.4 dBc at tt, slow_cold and fast_hot against a 40 dBc aim (`signoff sim signoff/rebquad.toml whole --at tw=524288 --samples 0`, extracted core, commit e6604d0), and the crossing runs (`make crossings`, schematic, commit e6604d0, doc/crossings.md) give 25.4 dBc at ff, 85 C, 1.62 V and a wake_peak_ratio of 1.55 at ff, 85 C, 1.98 V with high R and C; all three stand in signoff/pending.
+Outside CI, the whole circuit at tw = 2^19 gives 36.3, 34.7 and 38.4 dBc at tt, slow_cold and fast_hot against a 40 dBc aim (`signoff sim signoff/rebquad.toml whole --at tw=524288 --samples 0`, extracted core, commit e6604d0), and the crossing runs (`make crossings`, schematic, commit e6604d0, doc/crossings.md) give a wake_peak_ratio of 1.55 at ff, 85 C, 1.98 V with high R and C; both stand in signoff/pending.
 
 The core configuration (`signoff run signoff/rebquad_core.toml`, SIGNOFF PASS in the same `.ci/run`) finds no DRC violation in the three drawn cells, matches each layout to its schematic (sine 32 devices and 15 ports, cosine 43 and 13, combiner 86 and 14), and extracts 8.56 pF of wiring in the sine cell, 0.63 pF in the cosine and 0.39 pF in the combiner. The cells measure 60076, 9156 and 7218 um^2. Its layout fault (a missing via in the combiner's gate cells) is caught by LVS. The main configuration holds the other three faults: the cosine follower without its Miller capacitor is caught by loop_stability at -57.9 deg, one half-LSB unit left out of DAC bit 5 by model_inl (0.345 LSB), and neg_cos decoded from octant bits 2 and 0 by the logic bench. The sign-off run reports all three caught.
 
@@ -151,7 +152,7 @@ Clock, reset, enable and the logic outputs reach the analog blocks through kit s
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each missed row with its worst figure. The main open points of the circuit are these:
 
-- The two-density squarer tracks the sine pair over the corners (delta spreads 2.2% against 8.7% with one density), but its dense follower A2 sits about 2 V_r above follower A and runs out of headroom at 1.62 V when the devices are fast and hot or the resistors low. At ff, 85 C, 1.62 V and at ss, -40 C, 1.62 V with low R and C (crossing runs, schematic) the sine SFDR falls to 25.4 and 33.6 dBc. No dense ratio that fits stays inside the power row, so the case is listed.
+- The sine SFDR falls below 40 dBc at 1.62 V and 85 C with typical, slow and fast devices, down to 25.23 dBc with fast devices (row sine_sfdr_low_supply_hot, same sign-off run), and at 1.62 V and 27 C with typical devices (33.45 dBc, whole, extracted, circuit of commit fa404a6). The two-density squarer tracks the sine pair over the corners (delta spreads 2.2% against 8.7% with one density), but its dense follower A2 holds its source at V(ref_c) + V_X + abs(Vth) + 2 V_r, about 1.62 V at code 127 with typical devices at 85 C, and at 1.62 V its feed has no room left, so its shunt is cut off. This happens with any devices once the die is warm. At 1.62 V the row holds only with a cold die and typical devices, or cold slow devices with high R and C (the slow_cold corner). Lowering ref_c with lvt copy mirrors met the row with typical and slow devices but broke the clipping row, and a lower dense overdrive does not fit the power row, so both cases stand in signoff/pending (design notes, dense follower headroom at 1.62 V).
 - The drawn core costs 2.2 to 2.6 dB of sine SFDR against its schematic, most of it in the cosine cell's dynamics, so slow_cold reads 44.4 dBc against the 45 dBc aim, and tt stays under the 50 dBc stretch row.
 - The shaper parameters still move with the corner (delta -2.5% and phi +0.014 at slow_cold), and square B keeps only 0.045 V of overdrive at code 127 at slow_cold.
 - The shaper's mismatch is two to four times its budget a sigma (alpha/gamma 1.10%, delta 1.21%), so the sine SFDR over the mismatch run reaches 37.76 dBc in its worst sample against 38 dBc, and `make yield` puts 5 of 30 samples under 40 dBc at slow_cold. The complement mirrors, the main followers and the rest give about equal shares; four times the area on either of the first two takes about 15% off the sigma and costs their speed.

@@ -41,6 +41,8 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fa
 
 {{characteristics}}
 
+The sine SFDR falls below 40 dBc at 1.62 V and 85 C with typical, slow and fast devices, down to 25.2 dBc with fast devices, and at 1.62 V and 27 C with typical devices. There the dense follower A2 of the cosine shaper runs out of headroom at the top of the triangle, so the cosine shaper no longer meets the sine shaper at pi/4 and the output steps at every octant boundary. The row is missed and stands open.
+
 Outputs are sampled at mid-interval, as the next stage samples them. The output noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise comes from .noise at codes 0, 64 and 127 with each shaper selected, integrated from the lowest tone of the sweep (977 Hz) to fclk/2, and the worst case is given. The kit's res_high_po model is silent in .noise, so the 4kT/R of the four loads is added in power from an AC run of each load's transimpedance to the output. Noise folded by the switching of the DAC and the combiner is not in it.
 
 ## Timing of en and wake-up

@@ -206,9 +206,34 @@ The drawn core costs about 2.4 dB at every corner, where the single-density core
 
 Two ideas did not help. A resistor in series with the gates of square B and its copy, meant to delay square B as follower A's loop delays square A, cost 2.6 dB at 25 kohm and 3.9 dB at 50 kohm (whole, tt, schematic). Square devices of 2.5/5.66 in the dense pair, four times the area, moved the alpha/gamma mismatch only from 0.84% to 0.78% per sigma and widened its spread over the corners (shaper_dc, schematic, 30 samples at tt).
 
-## Dense followers at fast, hot and low supply
+## Dense follower headroom at 1.62 V
 
-Follower A2's source sits at V(tri) + |Vth| + 2 V_r. At fast_hot that is 1.69 V at code 127, against a bank rail of 1.96 V, and at ff, 85 C and 1.62 V it would need about 1.72 V. The crossing runs (schematic, commit e6604d0) show A2's shunt cut off at code 127 at ff, 85 C, 1.62 V and at ss, -40 C, 1.62 V with low R and C, and the sine SFDR falls to 25.4 and 33.6 dBc there, against 45.5 and 43.2 dBc for the single-density core. Feeding A2 without a cascode gave 26.6 and 37.6 dBc. A density ratio low enough to fit needs the dense overdrive near 1.3 times the main's, which costs about 2.5 times the follower current at the same tracking. A copy of the triangle referenced to avss would lower every follower's source by V(ref_c), about 0.31 V at fast_hot, but needs a second string and its own DAC current. Neither fits the power row, so the case stays open in signoff/pending. The same crossing runs give a wake_peak_ratio of 1.55 at ff, 85 C, 1.98 V with high R and C, against 1.17 with one density. Its cause has not been traced, and it is listed too.
+The sine SFDR falls to 28.53 dBc with typical devices at 1.62 V and 85 C, 31.21 dBc with slow devices and 25.23 dBc with fast devices, each with its corner's R and C, and to 33.45 dBc with typical devices at 1.62 V and 27 C (whole, extracted core, circuit of commit fa404a6, fifth harmonic in every case). The row sine_sfdr_low_supply_hot now holds the 85 C cases. Our earlier crossing runs paired 1.62 V only with cold devices or with fast, hot ones, so we read the fault as one of fast, hot devices or low resistors. It is a fault of a warm die at low supply with any devices.
+
+Cause. Follower A2's replica gates on tri and runs at twice the main overdrive, so at code 127 its source must reach V(ref_c) + V_X + |Vth| + 2 V_r. With typical devices that is 1.583 V at 1.8 V and 27 C and about 1.62 V at 85 C, where tri rises with the reference current faster than |Vth| falls. The bank rail sits about 20 mV under avdd, and A2's feed needs about 0.2 V at its full current (operating point at code 127, schematic). At 1.62 V the feed cannot lift i_cos4 past about 1.50 V, so A2's shunt is cut off, its gate 0.40 V below threshold at 85 C with typical devices (shaper_headroom, `signoff sim benches/design.toml shaper_headroom --at vdd=1.62 --at temp=85`, schematic). The cosine shaper then no longer meets the sine shaper at pi/4, so the output steps at every octant boundary. The settled transfer shows it without dynamics (core_static, schematic, 30.35 dBc at tt, 1.62 V, 85 C).
+
+Headroom budget at code 127, 1.62 V and 85 C, from the netlists:
+
+| Term | tt | ff, low R and C |
+|---|---|---|
+| V(ref_c) | 0.28 V | 0.31 V |
+| V_X at code 127 | 0.29 V | 0.32 V |
+| Replica A2's Vsg, abs(Vth) + 2 V_r | 1.05 V | 1.05 V |
+| Source of A2 | 1.62 V | 1.67 V |
+| Feed at full current | 0.2 V | 0.2 V |
+| Rail needed | 1.82 V | 1.87 V |
+
+Every term but V(ref_c) is set by the dual-shaper fit or by the tracking of the two densities. V(ref_c) can fall only as far as the saturation of replica B (drain at its shunt's gate, 0.41 to 0.59 V) and of copy A (drain at the copy mirror's diode, 0.59 to 0.69 V) allows, and at the fast corners these keep 0.14 and 0.05 V. So the budget does not close with fast devices, and with typical devices it closes only with ref_c lowered and the low-side levels lowered with it. A lower dense overdrive keeps the tracking only with a wider dense pair and more main current, by our estimate about 1.25 times the follower current for 1.5 V_r rather than 2 V_r, and the enabled power is 579.7 uW against 600 uW.
+
+The attempts, all on top of the circuit of commit fa404a6, are listed below. None was kept.
+
+- R_bot of two units in parallel (ref_c 0.122 V at tt), copy mirrors of nfet_01v8_lvt 10/2 and A2's feed without its cascode. The settled transfer at 1.62 V and 85 C reached 54.5, 55.6 and 45.3 dBc with typical, slow and fast devices, but fell to 53.5 dBc at tt and 46.8 dBc at fast_hot, against 64.5 dBc at tt before (core_static, schematic). Replicas A and B and copies A and B left saturation at code 0 at the fast corners (-0.03 to +0.02 V, shaper_headroom), A2's shunt at code 127 still carried only 10 nA at tt, 1.62 V, 85 C, and the uncascoded feed's capacitance on i_cos4 took loop A2 down to 39 degrees (stability, schematic).
+- The same with main shunts of 40/0.5, copy mirrors of lvt 20/1 into 40/1, A2's feed at 48 units with its cascode, a bank header of 200 um, squarer widths of 7.9 and 1.975 um to recentre delta and R_phi of 28 units to recentre phi. The whole circuit gave 46.17, 43.81 and 46.80 dBc at tt, slow_cold and fast_hot, and 42.63, 42.10 and 38.64 dBc at 1.62 V and 85 C, at 589.5 uW (whole, schematic). Single-factor runs at tt (whole, schematic) cost 0.6 dB for main shunts of 20/0.5 and 1.9 dB for 40/0.5, which slow the main loops, and 1.2 dB for the extra A2 feed.
+- R_bot of two units in parallel, main shunts of 20/0.5, lvt copy mirrors of 20/1 into 40/1, the feeds and header as built, widths of 7.9 and 1.975 um and R_phi of 24 units. On the schematic this gave 48.40 and 45.23 dBc at tt and slow_cold (50.23 at fast_hot with the 200 um header, which moved tt by 0.02 dB) and 45.63, 44.17 and 39.28 dBc at 1.62 V and 85 C, with A2's shunt still at 39 nA at code 127 with typical devices. With the core drawn and extracted it gave 45.11, 43.07 and 47.06 dBc and 44.02, 41.81 and 38.92 dBc, and 1.0095% of clipping at slow_cold against the row's 1%. Single-factor runs put the clipping on the lvt copy mirrors (0.587% to 0.720% at slow_cold, schematic), and regular 20/1 mirrors instead put copies A and B 45 mV into triode at fast_hot and gave 41.06 dBc at tt, 1.62 V, 85 C (schematic).
+
+The third attempt met the row with typical and slow devices, but it broke the clipping row, which the circuit meets today, and left 0.1 dB on the 45 dBc row at tt, so the row stays open with the figures of the circuit as built. Lowering the whole operating point (every W/L of the reference, DAC and shapers scaled up) takes the overdrives and V_X down together and could close the budget, at some cost in square-law accuracy at slow_cold, but it changes every block and was not tried.
+
+The crossing runs also give a wake_peak_ratio of 1.55 at ff, 85 C, 1.98 V with high R and C, against 1.17 with one density (make crossings, schematic, commit e6604d0). Its cause has not been traced, and it is listed too.
 
 ## Bias bank ratio at slow_cold
 
