@@ -83,6 +83,13 @@ def test_source_follows_the_cells_each_run_simulated(tmp_path):
         datasheet.netlist_source(tmp_path, "whole", "fast_hot")
 
 
+def test_source_of_a_run_at_a_rows_own_supply(tmp_path):
+    cells(tmp_path, "whole", "fast_hot_dvdd_1.62_temp_85_vdd_1.62", datasheet.CORE)
+    assert datasheet.netlist_source(tmp_path, "whole", "fast_hot dvdd=1.62 temp=85 vdd=1.62") == "extracted"
+    with pytest.raises(MeasurementError):
+        datasheet.netlist_source(tmp_path, "whole", "tt dvdd=1.62 temp=85 vdd=1.62")
+
+
 def test_sweep_table_finds_the_least_sfdr_and_lists_a_failure(tmp_path):
     path = tmp_path / "sweep.csv"
     path.write_text("# generated\ncorner,tw,f0_hz,sfdr_dbc,thd_pct,status\n"

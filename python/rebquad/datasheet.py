@@ -116,7 +116,8 @@ def netlist_source(run, bench, where):
         return "RTL"
     if bench == "flow":
         return "routed logic"
-    folder = Path(run) / "spec" / bench / where.replace(" ", "_")
+    # signoff names a run's folder with "_" for every space and "=" (tt_dvdd_1.62_temp_85_vdd_1.62)
+    folder = Path(run) / "spec" / bench / re.sub(r"[ =]", "_", where)
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise MeasurementError(f"{cells} is missing")

@@ -16,12 +16,12 @@ clk, rst_n, en, tw[23:0]
 
 ## Results
 
-The extracted column comes from the `signoff run signoff/rebquad.toml` of `.ci/run` on a clean clone of commit b030d68 (SIGNOFF OPEN), run with Debian's own python3 first on PATH and an empty HOME, held to two cores, with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners on the same commit; the mismatch run was not repeated on the schematic. The stability, shaper_dc and shaper_headroom benches build the shapers from their schematic cores in every run, because they open loops or read devices by name, and the extraction adds capacitance only. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/. The two-density squarer's circuit is the same in commits e6604d0, 0d6ef43 and b030d68, so the runs of the first two named below hold for it.
+The extracted column comes from the `signoff run signoff/rebquad.toml` of `.ci/run` on a clean clone of commit 91e7546 (SIGNOFF OPEN), run with Debian's own python3 first on PATH and an empty HOME, held to two cores, with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), at the same three corners with both supplies at 1.62 V and 85 C for the row sine_sfdr_low_supply_hot, and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners on commit b030d68; the mismatch run was not repeated on the schematic. The stability, shaper_dc and shaper_headroom benches build the shapers from their schematic cores in every run, because they open loops or read devices by name, and the extraction adds capacitance only. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/. The two-density squarer's circuit is the same in commits e6604d0, 0d6ef43, b030d68, fa404a6 and 91e7546, so the runs of the earlier commits named below hold for it.
 
 | Row | Limit | Schematic (worst, where) | Extracted core (worst, where) | Status |
 |---|---|---|---|---|
 | Sine SFDR at fclk/64, typical | at least 45 dBc | 49.47 dBc | 47.02 dBc | met |
-| Sine SFDR, every corner | at least 40 dBc | 46.60 dBc, slow_cold (51.26 at fast_hot) | 44.36 dBc, slow_cold (48.65 at fast_hot) | met; the 45 dBc aim at slow_cold is pending |
+| Sine SFDR at tt, slow_cold and fast_hot | at least 40 dBc (every corner) | 46.60 dBc, slow_cold (51.26 at fast_hot) | 44.36 dBc, slow_cold (48.65 at fast_hot) | met; the 45 dBc aim at slow_cold is pending |
 | Sine SFDR at 1.62 V and 85 C, typical, slow and fast devices with their R and C (own row) | at least 40 dBc | not run | 25.23 dBc with fast devices (28.53 typical, 31.21 slow; fifth harmonic) | missed, pending |
 | Sine SFDR over the mismatch run | at least 38 dBc | not run | 37.76 dBc, sample 23 (fifth harmonic; median 44.8) | missed, pending |
 | Sine SFDR over 30 samples at slow_cold and fast_hot (`make yield`, outside CI, commit 0d6ef43) | at least 40 dBc (every corner) | not run | 35.79 dBc at slow_cold (5 of 30 under 40), 41.00 at fast_hot (none under 40) | missed at slow_cold, pending |
@@ -152,7 +152,7 @@ Clock, reset, enable and the logic outputs reach the analog blocks through kit s
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each missed row with its worst figure. The main open points of the circuit are these:
 
-- The sine SFDR falls below 40 dBc at 1.62 V and 85 C with typical, slow and fast devices, down to 25.23 dBc with fast devices (row sine_sfdr_low_supply_hot, same sign-off run), and at 1.62 V and 27 C with typical devices (33.45 dBc, whole, extracted, circuit of commit fa404a6). The two-density squarer tracks the sine pair over the corners (delta spreads 2.2% against 8.7% with one density), but its dense follower A2 holds its source at V(ref_c) + V_X + abs(Vth) + 2 V_r, about 1.62 V at code 127 with typical devices at 85 C, and at 1.62 V its feed has no room left, so its shunt is cut off. This happens with any devices once the die is warm. At 1.62 V the row holds only with a cold die and typical devices, or cold slow devices with high R and C (the slow_cold corner). Lowering ref_c with lvt copy mirrors met the row with typical and slow devices but broke the clipping row, and a lower dense overdrive does not fit the power row, so both cases stand in signoff/pending (design notes, dense follower headroom at 1.62 V).
+- The sine SFDR falls below 40 dBc on a warm die over the lower part of the supply: at 1.62 V and 85 C with typical, slow and fast devices, down to 25.23 dBc with fast devices (row sine_sfdr_low_supply_hot, same sign-off run), at 1.62 V and 27 C with typical devices (33.45 dBc, whole, extracted, circuit of commit fa404a6), at 1.7 V and 85 C with typical devices (36.18 dBc) and at 1.8 V and 85 C with fast devices and low R and C (39.33 dBc; both whole, extracted, `signoff sim signoff/rebquad.toml whole` with `--at` on commit 91e7546). The two-density squarer tracks the sine pair over the corners (delta spreads 2.2% against 8.7% with one density), but its dense follower A2 holds its source at V(ref_c) + V_X + abs(Vth) + 2 V_r, about 1.62 V at code 127 with typical devices at 85 C, and on a warm die at the low end of the supply its feed has no room left, so its shunt is cut off, with any devices. At 1.62 V the row holds only with a cold die and typical devices, or cold slow devices with high R and C (the slow_cold corner). Lowering ref_c with lvt copy mirrors met the row with typical and slow devices but broke the clipping row, and a lower dense overdrive does not fit the power row, so both cases stand in signoff/pending (design notes, dense follower headroom at 1.62 V).
 - The drawn core costs 2.2 to 2.6 dB of sine SFDR against its schematic, most of it in the cosine cell's dynamics, so slow_cold reads 44.4 dBc against the 45 dBc aim, and tt stays under the 50 dBc stretch row.
 - The shaper parameters still move with the corner (delta -2.5% and phi +0.014 at slow_cold), and square B keeps only 0.045 V of overdrive at code 127 at slow_cold.
 - The shaper's mismatch is two to four times its budget a sigma (alpha/gamma 1.10%, delta 1.21%), so the sine SFDR over the mismatch run reaches 37.76 dBc in its worst sample against 38 dBc, and `make yield` puts 5 of 30 samples under 40 dBc at slow_cold. The complement mirrors, the main followers and the rest give about equal shares; four times the area on either of the first two takes about 15% off the sigma and costs their speed.

@@ -41,7 +41,7 @@ Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fa
 
 {{characteristics}}
 
-The sine SFDR falls below 40 dBc at 1.62 V and 85 C with typical, slow and fast devices, down to 25.2 dBc with fast devices, and at 1.62 V and 27 C with typical devices. There the dense follower A2 of the cosine shaper runs out of headroom at the top of the triangle, so the cosine shaper no longer meets the sine shaper at pi/4 and the output steps at every octant boundary. The row is missed and stands open.
+The sine SFDR falls below 40 dBc on a warm die over the lower part of the supply: at 1.62 V and 85 C with typical, slow and fast devices (the row above, down to 25.2 dBc with fast devices), at 1.62 V and 27 C with typical devices (33.5 dBc), at 1.7 V and 85 C with typical devices (36.2 dBc) and at 1.8 V and 85 C with fast devices and low R and C (39.3 dBc). The last three figures come from single whole-circuit runs with the extracted core outside the sign-off, on the same circuit. There the dense follower A2 of the cosine shaper runs out of headroom at the top of the triangle, so the cosine shaper no longer meets the sine shaper at pi/4 and the output steps at every octant boundary. The specification's sine SFDR of at least 40 dBc at every corner is missed and stands open.
 
 Outputs are sampled at mid-interval, as the next stage samples them. The output noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise comes from .noise at codes 0, 64 and 127 with each shaper selected, integrated from the lowest tone of the sweep (977 Hz) to fclk/2, and the worst case is given. The kit's res_high_po model is silent in .noise, so the 4kT/R of the four loads is added in power from an AC run of each load's transimpedance to the output. Noise folded by the switching of the DAC and the combiner is not in it.
 

@@ -208,7 +208,7 @@ Two ideas did not help. A resistor in series with the gates of square B and its 
 
 ## Dense follower headroom at 1.62 V
 
-The sine SFDR falls to 28.53 dBc with typical devices at 1.62 V and 85 C, 31.21 dBc with slow devices and 25.23 dBc with fast devices, each with its corner's R and C, and to 33.45 dBc with typical devices at 1.62 V and 27 C (whole, extracted core, circuit of commit fa404a6, fifth harmonic in every case). The row sine_sfdr_low_supply_hot now holds the 85 C cases. Our earlier crossing runs paired 1.62 V only with cold devices or with fast, hot ones, so we read the fault as one of fast, hot devices or low resistors. It is a fault of a warm die at low supply with any devices.
+The sine SFDR falls to 28.53 dBc with typical devices at 1.62 V and 85 C, 31.21 dBc with slow devices and 25.23 dBc with fast devices, each with its corner's R and C, and to 33.45 dBc with typical devices at 1.62 V and 27 C (whole, extracted core, circuit of commit fa404a6, fifth harmonic in every case). The row sine_sfdr_low_supply_hot now holds the 85 C cases. Our earlier crossing runs paired 1.62 V only with cold devices or with fast, hot ones, so we read the fault as one of fast, hot devices or low resistors. It is a fault of a warm die at low supply with any devices, and it reaches up the supply: typical devices at 1.7 V and 85 C give 36.18 dBc (fifth harmonic) and fast devices with low R and C at 1.8 V and 85 C give 39.33 dBc (third harmonic; whole, extracted core, commit 91e7546, `signoff sim signoff/rebquad.toml whole --corner tt --at vdd=1.7 --at dvdd=1.7 --at temp=85` and `--corner fast_hot --at vdd=1.8 --at dvdd=1.8`). Both supplies fall short of the rail that the budget below needs.
 
 Cause. Follower A2's replica gates on tri and runs at twice the main overdrive, so at code 127 its source must reach V(ref_c) + V_X + |Vth| + 2 V_r. With typical devices that is 1.583 V at 1.8 V and 27 C and about 1.62 V at 85 C, where tri rises with the reference current faster than |Vth| falls. The bank rail sits about 20 mV under avdd, and A2's feed needs about 0.2 V at its full current (operating point at code 127, schematic). At 1.62 V the feed cannot lift i_cos4 past about 1.50 V, so A2's shunt is cut off, its gate 0.40 V below threshold at 85 C with typical devices (shaper_headroom, `signoff sim benches/design.toml shaper_headroom --at vdd=1.62 --at temp=85`, schematic). The cosine shaper then no longer meets the sine shaper at pi/4, so the output steps at every octant boundary. The settled transfer shows it without dynamics (core_static, schematic, 30.35 dBc at tt, 1.62 V, 85 C).
 
