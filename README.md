@@ -16,7 +16,7 @@ clk, rst_n, en, tw[23:0]
 
 ## Results
 
-The extracted column comes from the `signoff run signoff/rebquad.toml` of `.ci/run` on a clean clone of commit 91e7546 (SIGNOFF OPEN), run with Debian's own python3 first on PATH and an empty HOME, held to two cores, with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), at the same three corners with both supplies at 1.62 V and 85 C for the row sine_sfdr_low_supply_hot, and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners on commit b030d68; the mismatch run was not repeated on the schematic. The stability, shaper_dc and shaper_headroom benches build the shapers from their schematic cores in every run, because they open loops or read devices by name, and the extraction adds capacitance only. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/. The two-density squarer's circuit is the same in commits e6604d0, 0d6ef43, b030d68, fa404a6 and 91e7546, so the runs of the earlier commits named below hold for it.
+The extracted column comes from the `signoff run signoff/rebquad.toml` of `.ci/run` on a clean clone of commit 774b926 (SIGNOFF OPEN), run with Debian's own python3 first on PATH and an empty HOME, held to two cores, with the shapers and the combiner simulated from their layout (Magic extraction, capacitance only, parallel fingers merged) and the reference and DAC from their schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), at the same three corners with both supplies at 1.62 V and 85 C for the row sine_sfdr_low_supply_hot, and over 30 fixed-seed mismatch samples at tt. signoff labels these rows "on the schematic" because the reference and the DAC are not drawn. The schematic column comes from `signoff sim signoff/rebquad.toml whole --schematic --samples 0` at the same three corners on commit b030d68; the mismatch run was not repeated on the schematic. The stability, shaper_dc and shaper_headroom benches build the shapers from their schematic cores in every run, because they open loops or read devices by name, and the extraction adds capacitance only. The sign-off run leaves spec/table.md and spec/values.csv under build/signoff/rebquad/. The two-density squarer's circuit is the same in commits e6604d0, 0d6ef43, b030d68, fa404a6, 91e7546 and 774b926, so the runs of the earlier commits named below hold for it.
 
 | Row | Limit | Schematic (worst, where) | Extracted core (worst, where) | Status |
 |---|---|---|---|---|
@@ -163,7 +163,7 @@ Everything not met or not built stands in `signoff/pending`, which CI prints, ea
 
 ## Run time
 
-One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 3.3 CPU minutes alone on the machine (199 s of user and system time for `signoff sim signoff/rebquad.toml whole --corner tt -j 1 --samples 0`, commit b030d68), against 2.6 on the single-density core (commit faf0717). With one device a finger, the extracted run took 10.3 CPU minutes on the single-density core, so `make extract` merges the fingers. The whole of `.ci/run` on a clean clone of commit b030d68, with an empty HOME and Debian's own python3 first on PATH, held to two cores (`taskset -c 0,1 bash .ci/run`), took 76.8 minutes of wall time and 142.7 CPU minutes (user and system time of the run and its children), within the 90 minutes and 150 CPU minutes we allow it; the main configuration's spec check took 64 minutes of it and its three faults 7.6. For its first 32 minutes `make sweep` ran on the machine's other six cores. The same run of commit 511cf33, whose sources differ only in documents, alone on the machine, took 70.4 minutes and 131.3 CPU minutes, with the same figures. On the single-density core the same run took 70.7 minutes and 134 CPU minutes held to two cores, and 25.0 minutes and 127.2 CPU minutes alone on 8 cores (commits a6e91cd and faf0717); processes that share a busy machine are charged more CPU time. `make sweep`, with its set-up, took about 31 minutes of wall time on six cores (commit b030d68). The flow bench takes about 2 CPU minutes and the logic bench 0.2.
+One whole-circuit run at tt (24 us of transient on KLU with the logic in Verilator, extracted core) takes 3.3 CPU minutes alone on the machine (199 s of user and system time for `signoff sim signoff/rebquad.toml whole --corner tt -j 1 --samples 0`, commit b030d68), against 2.6 on the single-density core (commit faf0717). With one device a finger, the extracted run took 10.3 CPU minutes on the single-density core, so `make extract` merges the fingers. The whole of `.ci/run` on a clean clone of commit 774b926, with an empty HOME and Debian's own python3 first on PATH, held to two cores (`taskset -c 0,1 bash .ci/run`), took 71.3 minutes of wall time and 133.5 CPU minutes (user and system time of the run and its children, from /usr/bin/time), within the 90 minutes and 150 CPU minutes we allow it, with nothing else running on the machine; the main configuration's spec check took 61 minutes of it (3656 s) and its three faults 5.7 (341 s). The same run of commit 91e7546, whose circuit and benches are those of commit 774b926 and which gave the same figures, took 173.1 minutes and 324.7 CPU minutes held to two cores on another machine of the same kind (spec check 8969 s), 2.4 times the CPU time for the same work; on a machine that slow the run exceeds both our limits and CI's 120 minutes. On the single-density core the same run took 70.7 minutes and 134 CPU minutes held to two cores, and 25.0 minutes and 127.2 CPU minutes alone on 8 cores (commits a6e91cd and faf0717); processes that share a busy machine are charged more CPU time. `make sweep`, with its set-up, took about 31 minutes of wall time on six cores (commit b030d68). The flow bench takes about 2 CPU minutes and the logic bench 0.2.
 
 ## Documents
 
